@@ -15,8 +15,8 @@ XM1a nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd
 XM1b nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM1c nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM1d nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2 pbias nbias tail vss sky130_fd_pr__nfet_01v8 W=48 L=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ beta ratio of 4 against XM1
-XR1 tail vss vss sky130_fd_pr__res_high_po_0p69 L=30.5 $ about 15 kOhm, for 1.02 uA per unit at tt
+XM2 pbias nbias tail vss sky130_fd_pr__nfet_01v8 W=3 L=2 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ beta ratio of 4 against XM1
+XR1 tail vss vss sky130_fd_pr__res_high_po_0p69 L=27 $ about 13 kOhm, for 1.02 uA per unit at tt
 
 * START-UP
 * The pull-up gate sits on nbias, so that it is fully on while the bias is dead

@@ -4,10 +4,10 @@
 * Starved on purpose: a third of a unit into the gate of XM2 keeps the lag zero
 * of the main path well below the light-load crossover.
 XMt1 cs1 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of a bias unit
-XMi1a n1d fb cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for offset, weak inversion
-XMi1b n1 vref cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMl1a n1d n1d vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, for gain and matching
-XMl1b n1 n1d vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi1a n1d fb cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 um2 for offset, weak inversion
+XMi1b n1 vref cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl1a n1d n1d vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for gain and matching
+XMl1b n1 n1d vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N1 FLOOR
 * In dropout stage 1 winds n1 down to vss, and the main path then needs microseconds
@@ -17,39 +17,39 @@ XMl1b n1 n1d vss vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps
 XMck k pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, three times the stage 1 tail
 XMcl k vc n1 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of XMcs, so its leak into n1 stays near 1 nA
 XMcv vc pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of a unit
-XMcs vc vc cr vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMcr cr cr vss vss sky130_fd_pr__nfet_01v8 W=40 L=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as XM2, so the floor tracks it
+XMcs vc vc cr vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcr cr cr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XM2, so the floor tracks it
 
 * STAGE 2
 * n2 is held low-impedance by the diode XMd2, so the second main stage adds
 * gain but no slow pole, and XM3 mirrors what is left of XMp2's current.
 XMp2 n2 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 units, so ff2 can empty n2 after a brown-out
-XM2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=40 L=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1.7 pF on n1, sets GBW of stage 1
+XM2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.7 pF on n1, sets GBW of stage 1
 XMd2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FEED-FORWARD INTO N2
 XMtf2 cs2 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as large as XMp2, steers up to 240 uA of stage 3
-XMf2a f2d vref cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow, for a wide linear range
-XMf2b n2 fb cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMf2la f2d f2d vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMf2lb n2 f2d vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMf2a f2d vref cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow, for a wide linear range
+XMf2b n2 fb cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMf2la f2d f2d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf2lb n2 f2d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STAGE 3 AND GATE LOAD
 * The replica's drain is held by XMrc near VOUT, not at gate, so that its VSD
 * follows the pass device's and DIBL no longer halves the ratio at 1.62 V.
-XM3 gate n2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 times XMd2, sinks 240 uA in dropout
+XM3 gate n2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 times XMd2, sinks 240 uA in dropout
 XR3 vin gate vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, gate pole above 2 fc at light load
-XMrep rep gate vin vin sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ drawn N = 71, for 50 degrees at ss and res low
-XMrc gate vref rep vin sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ rep sits one VSG above vref
+XMrep rep gate vin vin sky130_fd_pr__pfet_01v8 W=3.75 L=0.15 m=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ drawn N = 85, for 45 degrees at ss and res low
+XMrc gate vref rep vin sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rep sits one VSG above vref
 
 * FEED-FORWARD INTO GATE
 XMtf3 cs3 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA tail
-XMf3a a3 fb cs3 cs3 sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ near strong inversion, for more current at the same gm
-XMf3b b3 vref cs3 cs3 sky130_fd_pr__pfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMf3a a3 fb cs3 cs3 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ near strong inversion, for more current at the same gm
+XMf3b b3 vref cs3 cs3 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMna a3 a3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnao gate a3 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ B = 2
+XMnao gate a3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ B = 2
 XMnb b3 b3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnbo pm b3 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ B = 2
-XMpd pm pm vin vin sky130_fd_pr__pfet_01v8 W=96 L=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ short and wide, mirror pole far above 5 fc
-XMpo gate pm vin vin sky130_fd_pr__pfet_01v8 W=96 L=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ weak inversion, saturated at VSD 0.14 V (ff_hot, no load)
+XMnbo pm b3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ B = 2
+XMpd pm pm vin vin sky130_fd_pr__pfet_01v8 W=8 L=0.5 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short and wide, mirror pole far above 5 fc
+XMpo gate pm vin vin sky130_fd_pr__pfet_01v8 W=8 L=0.5 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, saturated at VSD 0.14 V (ff_hot, no load)
 .ends

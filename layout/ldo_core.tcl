@@ -7,7 +7,7 @@ set devices {
     b_M4    pfet_01v8          1     2     4   {nbias pbias vin}
     b_M1    nfet_01v8          3     2     4   {nbias nbias vss}
     b_M2    nfet_01v8          3     2    16   {pbias nbias tail}
-    b_R1    res_high_po_0p69   0.69 30.5   4   {tail vss}
+    b_R1    res_high_po_0p69   0.69 27     1   {tail vss}
     b_S2    pfet_01v8          0.42 15     1   {sense nbias vin}
     b_S3    nfet_01v8          3     2     1   {sense nbias vss}
     b_S1    nfet_01v8          0.42  4     1   {pbias sense vss}
@@ -30,8 +30,8 @@ set devices {
     a_Mf2la nfet_01v8          2     2     2   {f2d f2d vss}
     a_Mf2lb nfet_01v8          2     2     2   {n2 f2d vss}
     a_M3    nfet_01v8          5     0.5   4   {gate n2 vss}
-    a_R3    res_high_po_0p35   0.35 20     2   {vin gate}
-    a_Mrep  pfet_01v8          4.5   0.15  2   {rep gate vin}
+    a_R3    res_high_po_0p35   0.35 20     1   {vin gate}
+    a_Mrep  pfet_01v8          3.75  0.15  2   {rep gate vin}
     a_Mrc   pfet_01v8_lvt      5     0.5   2   {gate vref rep}
     a_Mtf3  pfet_01v8          1     2    30   {cs3 pbias vin}
     a_Mf3a  pfet_01v8_lvt      1.5   0.5   4   {a3 fb cs3}
