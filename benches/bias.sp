@@ -13,7 +13,7 @@ X1 cellvin 0 pbias nbias ldo_bias
 XP pdrain pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Rp pdrain psense 600k
 Vp psense 0 0
-XN ndrain nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN ndrain nbias 0 0 sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Rn nsense ndrain 600k
 Vn vin nsense 0
 
@@ -35,11 +35,10 @@ let op_vin = v(vin)
 echo "operating point at $&op_vin V: pbias unit $&op_ibias uA, nbias unit $&op_inbias uA, cell $&op_supply uA"
 
 * SLOW RAMP FROM ZERO
-save i(Vp) i(Vn) i(Vcell) @m.x1.xs1.msky130_fd_pr__nfet_01v8[id] @m.x1.xs2.msky130_fd_pr__pfet_01v8[id]
+save i(Vp) i(Vn) i(Vcell)
 tran 2u 12m uic
 let ibias = i(Vp)*1e6
 let inbias = i(Vn)*1e6
-let istart = (@m.x1.xs1.msky130_fd_pr__nfet_01v8[id] + @m.x1.xs2.msky130_fd_pr__pfet_01v8[id])*1e6
 let supply = i(Vcell)*1e6
 
 * FIGURES
@@ -47,20 +46,15 @@ let supply = i(Vcell)*1e6
 * old one, and a figure is printed only when its meas has replaced it.
 let ibias_ua = -1e30
 let inbias_ua = -1e30
-let istart_ua = -1e30
 let supply_ua = -1e30
 meas tran ibias_ua avg ibias from=11.5m to=12m
 meas tran inbias_ua avg inbias from=11.5m to=12m
-meas tran istart_ua avg istart from=11.5m to=12m
 meas tran supply_ua avg supply from=11.5m to=12m
 if ibias_ua gt -1e29
   echo "ibias_ua = $&ibias_ua"
 end
 if inbias_ua gt -1e29
   echo "inbias_ua = $&inbias_ua"
-end
-if istart_ua gt -1e29
-  echo "istart_ua = $&istart_ua"
 end
 if supply_ua gt -1e29
   echo "supply_ua = $&supply_ua"

@@ -18,6 +18,10 @@ SLOW_WINDOW = 100e-6
 
 IQ_WINDOW = (45e-6, 50e-6)
 
+DIP_START = 5e-6
+SUPPLY_RISE = (16e-6, 17e-6)
+BROWNOUT_STOP = 22e-6
+
 EDGES = (2e-6, 7e-6)
 LOADSTEP_STOP = 12e-6
 FINAL_WINDOW = 0.5e-6
@@ -171,6 +175,7 @@ def powerup(directory):
     figures = {}
     figures["vout_v"] = lambda: value_at(time, vout, POWERUP_SAMPLE)
     figures["startup_us"] = lambda: startup_time(time, source, vout) * 1e6
+    figures["vout_peak_v"] = lambda: float(np.max(window(time, vout, time[0], POWERUP_SAMPLE)[1]))
     return figures
 
 
@@ -277,6 +282,28 @@ def loadstep(directory):
         "overshoot_mv": lambda: peak_figures(time, vout)[1],
         "settle_us": lambda: settle_us(time, vout),
     }
+
+
+# BROWN-OUT
+
+def brownout_figures(time, vout):
+    """Peak of VOUT above its value before the dip, from the start of the supply's return, and the
+    time from the supply being back to the last exit from 12 mV around the final value."""
+    rise_start, rise_end = SUPPLY_RISE
+    before = time_mean(time, vout, DIP_START - FINAL_WINDOW, DIP_START)
+    _, returned = window(time, vout, rise_start, BROWNOUT_STOP)
+    final = time_mean(time, vout, BROWNOUT_STOP - FINAL_WINDOW, BROWNOUT_STOP)
+    settled = last_entry(time, vout, final - SETTLE_BAND, final + SETTLE_BAND, rise_end, BROWNOUT_STOP)
+    return (float(np.max(returned)) - before) * 1e3, (settled - rise_end) * 1e6
+
+
+def brownout(directory):
+    time, source, vout = load(directory, "brownout.txt", "time", "v(src)", "v(vout)")
+    rising("brownout.txt", time)
+    if value_at(time, source, SUPPLY_RISE[0]) > 1.3 or value_at(time, source, DIP_START) < 1.6:
+        raise MeasureError("source is not the expected dip to 1.25 V between 5 and 17 us")
+    result = once(lambda: brownout_figures(time, vout))
+    return {"peak_mv": lambda: result()[0], "settle_us": lambda: result()[1]}
 
 
 # LOOP GAIN
@@ -393,6 +420,7 @@ BENCHES = {
     "dropout": dropout,
     "iq": iq,
     "loadstep": loadstep,
+    "brownout": brownout,
     "stability": stability,
     "psrr": psrr,
     "mismatch": mismatch,

@@ -136,6 +136,15 @@ def test_powerup_figures_from_table(tmp_path):
     assert figures["startup_us"] == pytest.approx((ENTRY - 9e-6) * 1e6, abs=0.01)
 
 
+def test_powerup_peak_is_the_highest_vout_up_to_the_sample(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    vout = rising_output(time) + np.interp(time, [0, 8e-6, 9e-6, 10e-6, 60e-6], [0, 0, 0.22, 0, 0])
+    write_table(tmp_path / "powerup.txt", {"time": time, "v(src)": ramp(time, 1.8), "v(vout)": vout})
+    figures, failures = figures_of("powerup", tmp_path)
+    assert figures["vout_peak_v"] == pytest.approx(float(np.interp(9e-6, time, vout)), abs=1e-3)
+    assert figures["vout_peak_v"] > figures["vout_v"] + 0.05
+
+
 def test_powerup_short_run_loses_vout(tmp_path):
     time = np.linspace(0, 50e-6, 5001)
     write_table(tmp_path / "powerup.txt", {"time": time, "v(src)": ramp(time, 1.8), "v(vout)": rising_output(time)})
@@ -245,6 +254,47 @@ def test_loadstep_ringing_has_no_settling_time(tmp_path):
     figures, failures = figures_of("loadstep", tmp_path)
     assert "settle_us" not in figures and failures
     assert figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-6)
+
+
+# BROWN-OUT
+
+def brownout_table(directory, peak, settle, vdd=1.8, dip=True):
+    """VOUT at 1.2 V that sags in the dip, peaks `peak` V above 1.2 V at 17 us and is back at
+    1.195 V `settle` s later; the source dips to 1.25 V unless dip is False."""
+    time = np.linspace(0, 22e-6, 22001)
+    low = 1.25 if dip else vdd
+    source = np.interp(time, [0, 5e-6, 6e-6, 16e-6, 17e-6, 22e-6], [vdd, vdd, low, low, vdd, vdd])
+    vout = np.interp(time, [0, 5e-6, 6e-6, 16e-6, 17e-6, 17e-6 + settle, 22e-6],
+                     [1.2, 1.2, 1.15, 1.15, 1.2 + peak, 1.195, 1.195])
+    write_table(directory / "brownout.txt", {"time": time, "v(src)": source, "v(vout)": vout})
+
+
+@pytest.mark.parametrize("peak, settle", [(0.15, 1e-6), (0.05, 0.5e-6)])
+def test_brownout_peak_and_settling(tmp_path, peak, settle):
+    brownout_table(tmp_path, peak, settle)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert failures == []
+    assert figures["peak_mv"] == pytest.approx(peak * 1e3, abs=0.5)
+    # last exit through 1.195 V + 12 mV on the falling edge
+    edge = settle * (peak - 0.007) / (peak + 0.005)
+    assert figures["settle_us"] == pytest.approx(edge * 1e6, abs=2e-3)
+
+
+def test_brownout_peak_below_the_start_is_negative(tmp_path):
+    brownout_table(tmp_path, -0.03, 1e-6)
+    figures, _ = figures_of("brownout", tmp_path)
+    assert figures["peak_mv"] == pytest.approx(-5.0, abs=0.5)
+
+
+def test_brownout_refuses_a_supply_without_the_dip(tmp_path):
+    brownout_table(tmp_path, 0.15, 1e-6, dip=False)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert figures == {} and failures
+
+
+def test_brownout_fails_without_its_table(tmp_path):
+    figures, failures = figures_of("brownout", tmp_path)
+    assert figures == {} and failures
 
 
 # LOOP GAIN
