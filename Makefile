@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 
-.PHONY: all test headroom ff3-sweep demo layout signoff clean
+.PHONY: all test headroom ff3-sweep crossings demo layout signoff clean
 
 all: gmid layout
 
@@ -18,6 +18,18 @@ headroom:
 
 ff3-sweep:
 	$(PYTHON) tools/ff3_sweep.py
+
+# CROSSINGS
+# Each block's shortest bench at both process and passive crossings, both supply and
+# temperature ends; run outside CI, results in doc/review_runs.md.
+CROSSING_BENCHES := bias loadstep stability powerup_slow accuracy brownout
+
+crossings: layout
+	for bench in $(CROSSING_BENCHES); do \
+		for corner in ff_res_high ss_res_low; do \
+			$(SIGNOFF) sim tools/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
 
 # LAYOUT
 # Magic exits 0 even when the script stops on an error, so the GDS is removed first and
@@ -34,7 +46,8 @@ build/layout/ldo_core.gds: layout/ldo_core.tcl
 demo:
 	$(SIGNOFF) sim signoff/ldo.toml powerup loadstep --corner tt
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/ldo_core.toml
 	$(SIGNOFF) run signoff/ldo.toml
 
 clean:

@@ -23,12 +23,12 @@ XMcr cr cr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=8 ad=1.45 as=1.45 pd=10.58 
 * STAGE 2
 * n2 is held low-impedance by the diode XMd2, so the second main stage adds
 * gain but no slow pole, and XM3 mirrors what is left of XMp2's current.
-XMp2 n2 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 units, so ff2 can empty n2 after a brown-out
+XMp2 n2 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as many units as ff2, so ff2 can empty n2 after a brown-out
 XM2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.7 pF on n1, sets GBW of stage 1
 XMd2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FEED-FORWARD INTO N2
-XMtf2 cs2 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as large as XMp2, steers up to 240 uA of stage 3
+XMtf2 cs2 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steers up to 240 uA of stage 3
 XMf2a f2d vref cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow, for a wide linear range
 XMf2b n2 fb cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMf2la f2d f2d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

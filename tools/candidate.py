@@ -148,10 +148,14 @@ class Cells:
         if abs(finger - gmid.PASS_FINGER_WIDTH) > 1e-6 or abs(array["l"] - gmid.PASS_LENGTH) > 1e-6:
             raise CellError(f"pass finger {finger:g} x {array['l']:g} um is not the table's")
         self.fingers = int(round(array["nf"] * array["m"]))
+        # The loop model knows only a diode replica; a cascoded one (XMrc) can still have its tables swept.
+        self.cascoded = "xmrc" in self.erramp
         replica = self.erramp["xmrep"]
-        if abs(replica["l"] - gmid.PASS_LENGTH) > 1e-6 or abs(replica["w"] % gmid.PASS_FINGER_WIDTH) > 1e-6:
+        if abs(replica["l"] - gmid.PASS_LENGTH) > 1e-6:
+            raise CellError("the replica is not at the pass device's length")
+        self.replica_fingers = replica["w"] * replica["m"] / gmid.PASS_FINGER_WIDTH
+        if not self.cascoded and abs(self.replica_fingers - round(self.replica_fingers)) > 1e-6:
             raise CellError("the replica is no whole number of pass fingers")
-        self.replica_fingers = int(round(replica["w"] / gmid.PASS_FINGER_WIDTH * replica["m"]))
 
         # divider
         resistors = [device for device in self.divider.values() if device["model"].startswith("res_high_po")]
@@ -474,6 +478,9 @@ class Evaluation:
 
 
 def evaluate(cells, design, corner, iload, freq=ffloop.FREQUENCIES):
+    if cells.cascoded:
+        raise CellError("the loop model has a diode replica at gate, and ldo_erramp now holds the replica's drain "
+                        "with XMrc; its figures would not describe the cell")
     vin = corner.vin
     ratio = cells.fold_ratio
     ip = cells.stage2_units * corner.unit
