@@ -35,12 +35,15 @@ XMf2la f2d f2d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ad=0.58 as=0.58 pd=4.
 XMf2lb n2 f2d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STAGE 3 AND GATE LOAD
-* The replica's drain is held by XMrc near VOUT, not at gate, so that its VSD
-* follows the pass device's and DIBL no longer halves the ratio at 1.62 V.
+* At 1.62 V the pass device sits at a VSD of 0.42 V, and DIBL makes it ask for more
+* VSG than a diode replica at VSD = VSG expects, so the replica drew twice its share.
+* XMrc, gated by vref, now takes the replica's drain. At low supply it saturates and
+* holds rep about one VSG above vref, which leaves the replica a VSD near the pass
+* device's. At high supply gate is above that level and XMrc is a closed switch.
 XM3 gate n2 vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 times XMd2, sinks 240 uA in dropout
 XR3 vin gate vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kOhm, gate pole above 2 fc at light load
 XMrep rep gate vin vin sky130_fd_pr__pfet_01v8 W=3.75 L=0.15 m=2 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ drawn N = 85, for 45 degrees at ss and res low
-XMrc gate vref rep vin sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rep sits one VSG above vref
+XMrc gate vref rep vin sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, so it stays on with its gate at vref
 
 * FEED-FORWARD INTO GATE
 XMtf3 cs3 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA tail
