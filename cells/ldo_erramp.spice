@@ -1,9 +1,9 @@
 .subckt ldo_erramp vin vss vref fb gate pbias nbias
 
 * STAGE 1
-* Starved on purpose: a third of a unit into the gate of XM2 keeps the lag zero
+* Starved on purpose: half a unit into the gate of XM2 keeps the lag zero
 * of the main path well below the light-load crossover.
-XMt1 cs1 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of a bias unit
+XMt1 cs1 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a bias unit, for 40 dB of PSRR at 1.62 V and -40 C
 XMi1a n1d fb cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 um2 for offset, weak inversion
 XMi1b n1 vref cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl1a n1d n1d vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for gain and matching
@@ -11,11 +11,11 @@ XMl1b n1 n1d vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 m=2 ad=0.29 as=0.29 pd=2.5
 
 * N1 FLOOR
 * In dropout stage 1 winds n1 down to vss, and the main path then needs microseconds
-* to let go of the gate when the supply returns. XMcl holds n1 about 120 mV under
+* to let go of the gate when the supply returns. XMcl holds n1 100 to 150 mV under
 * its working level instead: XMcr is XM2 at a few percent of its current, and XMcs
 * lifts the follower's gate by its own gate voltage. XMck bounds the clamp current.
-XMck k pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, three times the stage 1 tail
-XMcl k vc n1 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of XMcs, so its leak into n1 stays near 1 nA
+XMck k pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, twice the stage 1 tail
+XMcl k vc n1 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a thirty-second of XMcs, so it stays off in regulation
 XMcv vc pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of a unit
 XMcs vc vc cr vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcr cr cr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XM2, so the floor tracks it

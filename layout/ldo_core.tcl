@@ -11,13 +11,13 @@ set devices {
     b_S2    pfet_01v8          0.42 15     1   {sense nbias vin}
     b_S3    nfet_01v8          3     2     1   {sense nbias vss}
     b_S1    nfet_01v8          0.42  4     1   {pbias sense vss}
-    a_Mt1   pfet_01v8          1     6     1   {cs1 pbias vin}
+    a_Mt1   pfet_01v8          1     4     1   {cs1 pbias vin}
     a_Mi1a  pfet_01v8_lvt      2     8     2   {n1d fb cs1}
     a_Mi1b  pfet_01v8_lvt      2     8     2   {n1 vref cs1}
     a_Ml1a  nfet_01v8          1    10     2   {n1d n1d vss}
     a_Ml1b  nfet_01v8          1    10     2   {n1 n1d vss}
     a_Mck   pfet_01v8          1     2     1   {k pbias vin}
-    a_Mcl   nfet_01v8          1     1     1   {k vc n1}
+    a_Mcl   nfet_01v8          1     4     1   {k vc n1}
     a_Mcv   pfet_01v8          1     6     1   {vc pbias vin}
     a_Mcs   nfet_01v8          4     1     2   {vc vc cr}
     a_Mcr   nfet_01v8          5     5     8   {cr cr vss}

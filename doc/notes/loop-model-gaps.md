@@ -7,3 +7,5 @@ The first loop model of the diode-loaded circuit was 5 to 9 degrees optimistic a
 - The 1 to 2 um wide devices of the cell needed their own sweeps, because narrow-width effects move them off the wide-device tables.
 
 Fix: the model is now a nodal network closed through the divider, with these terms, and is swept on the cell's own geometries. It lies within 1.5 degrees of the transistor margins and within 8% of the transistor load step at every corner (`make candidate-check` against `signoff sim signoff/ldo.toml stability loadstep`).
+
+Since the replica's drain went to XMrc (note on the replica at low supply), the loop model no longer describes the cell: it knows only a diode replica at gate. `make candidate` and `make candidate-check` now stop with that reason, and `make` still sweeps the cell's own device tables. The figures above are of the first circuit.
