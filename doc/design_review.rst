@@ -82,3 +82,24 @@ The plan was reviewed before any sizing by reviewers who had only the specificat
      - serious
      - The circuit keeps z at 0.36 to 0.39 fc and p3 at 1.53 fc (ff_hot, 1 mA), and is judged on the margin and phase floor that the rules stood for. The search still prints both rules as missed targets, and ``make candidate`` reports that no candidate meets every plan rule.
      - stability rows (worst 51 degrees at ff_hot, 1 mA, 85 C, 1.98 V); ``make candidate-check``, whose model lies within 1.5 degrees of the transistor margins.
+   * - 15
+     - The supply and temperature sweeps covered accuracy, dropout, stability and PSRR only. At 1.62 V the load step was the weak side: 169.8 mV of undershoot at ff_hot and 85 C, 183.2 mV of overshoot at ff_hot and -40 C, none of which the corners' own supplies showed.
+     - serious
+     - The function, start-up and load-step rows are swept over 1.62 and 1.98 V and -40 and 85 C. The cause at low supply was the diode replica, which DIBL made draw twice its share at a pass-device VSD of 0.42 V. XMrc, gated by vref, now takes the replica's drain (``doc/notes/replica-dibl-low-supply.md``).
+     - the locked rows themselves, swept; loadstep at 1.62 V at every corner.
+   * - 16
+     - Fast transistors with high-sheet poly at 1.62 V and 85 C miss three rows: 213.6 mV of undershoot, 226.9 mV of overshoot, 2.02 us of settling. The bias unit falls to 0.78 uA there, and every tail with it.
+     - serious
+     - The crossing is the corner ff_res_high of the sign-off. The bias runs near weak inversion so that its unit rises with temperature, ff3 and ff2 run nearer strong inversion with larger tails, and the replica is cascoded (``doc/notes/load-step-spread.md``, with three recorded attempts at the 160 mV target).
+     - every row at ff_res_high in CI; ``make crossings`` for the slow, low-sheet crossing.
+   * - 17
+     - VOUT runs to the supply after a brown-out: 5 mA, supply to 1.25 V for 10 us and back in 1 us gives 1.73 V at tt. In dropout stage 1 winds n1 down to a few mV and XM3 sinks 500 uA until stage 1 recharges XM2.
+     - serious
+     - An n1 floor holds n1 100 to 150 mV under its working level, and XMp2 is cut to 12 units so that ff2 can empty n2 (``doc/notes/brownout-recovery.md``). The slow, low-sheet crossing still misses the peak (247.6 mV) and stays pending with three recorded attempts.
+     - rows brownout_peak and brownout_settling at every corner, swept over supply and temperature; ``make crossings``.
+   * - 18
+     - Power-up overshoot is not measured. At tt VOUT reaches about 1.42 V near 8 us of the 10 us ramp.
+     - minor
+     - The powerup bench prints vout_peak_v, the highest VOUT up to the 60 us sample, at every corner. No limit is set; the figure goes to the datasheet.
+     - powerup at every corner (figure vout_peak_v in the README table).
+

@@ -41,7 +41,7 @@ UNIT_CURRENT = {"tt": 1.006e-6, "ss_cold": 0.845e-6, "ff_hot": 1.185e-6}
 
 # Stage 1 tail at tt for the tail device in use, from the same operating point, because it is no
 # whole number of units.
-STAGE1_TAIL = {(1.0, 6.0): 0.31e-6}
+STAGE1_TAIL = {(1.0, 6.0): 0.31e-6, (1.0, 4.0): 0.48e-6}
 
 # res_high_po_0p35 as drawn: its heads add about 0.96 um of body to the drawn length (l = 10 and
 # l = 20 at tt give 10.91 and 20.86 kOhm)

@@ -3,12 +3,12 @@
 With the supply at 1.25 V for 10 us and 5 mA of load, the first circuit's VOUT peaked 335 to 712 mV above 1.2 V when the supply came back (schematic, every corner). In dropout fb stays below vref, so stage 1 wound n1 down to a few mV. XM2 turned off, XMd2 took all of XMp2's 25 uA and XM3 sank 500 uA from gate. When the supply returned, ff2 could steer only 5 uA out of n2 and ff3 only 40 uA into gate, and XM3 let go only after stage 1 had recharged the 1.7 pF of XM2 at 0.31 uA.
 
 Fix:
-- An n1 floor (XMck, XMcl, XMcv, XMcs, XMcr) holds n1 about 120 mV under its working level. XMcr is XM2 at a few percent of its current, so the floor follows XM2 over process and temperature. The follower's leak into n1 stays under 1 nA, which keeps the floor out of the accuracy budget.
+- An n1 floor (XMck, XMcl, XMcv, XMcs, XMcr) holds n1 100 to 150 mV under its working level. XMcr is XM2 at a few percent of its current, so the floor follows XM2 over process and temperature. The follower's leak into n1 stays under 1 nA, which keeps the floor out of the accuracy budget.
 - XMp2 went from 25 to 12 units and ff2 to 12 units, so ff2 can empty n2 by itself. With the cascoded replica, dropout needs far less sink than before (the stage 3 ceiling row on ldo_core holds at least 120 uA).
 
-After the fix the peak is at most 178 mV and the settling at most 1.26 us at tt, ss_cold, ff_hot and ff_res_high over both supply and temperature ends (`signoff sim signoff/ldo.toml brownout`, extracted core).
+After the fix the peak is at most 192 mV and the settling at most 1.47 us at tt, ss_cold, ff_hot and ff_res_high over both supply and temperature ends (extracted core, with the stage 1 tail of the note on PSRR; see the README table for the sign-off run).
 
-The slow, low-sheet crossing still misses the peak: 233.5 mV at 1.98 V and 85 C (`make crossings`). Three attempts are recorded:
+The slow, low-sheet crossing still misses the peak: 247.6 mV at 1.98 V and 85 C (`make crossings`, recorded under Crossings in the runs named by the design review). Three attempts are recorded, each with the stage 1 tail at a third of a unit:
 
 | Attempt | Change | Peak at ss, low-sheet, 1.98 V, 85 C (mV) | Other effect |
 |---|---|---|---|

@@ -10,6 +10,6 @@ Fix, in three recorded attempts against the design target (160 mV either way, 50
 |---|---|---|---|
 | 1 | Cascoded replica (note on the replica at low supply) | 169 and 168, ff_res_high, 85 C | 31.1, ss with low-sheet poly, 1 mA |
 | 2 | ff3 pair at W = 6 um, 30 tail units; ff2 pair at W = 3 um, 12 units; bias units at W = 3 um (near weak inversion, rising with temperature); n1 floor; 12 units in XMp2 | 172 and 179, ff_res_high, 85 C | 48.8, ss with low-sheet poly |
-| 3 | Cells in the drawn units (note on drawn units), bias resistor to L = 27 um, replica to 7.5 um, on the extracted core | 187 and 190, ff_res_high, 85 C | 50.9 at the sign-off corners, 45.8 at ss with low-sheet poly |
+| 3 | Cells in the drawn units (note on drawn units), bias resistor to L = 27 um, replica to 7.5 um, then stage 1 at half a unit (note on PSRR), on the extracted core | 180 and 184, ff_res_high, 85 C | 51.0 at the sign-off corners, 46.0 at ss with low-sheet poly |
 
-The first two rows are schematic runs of a sweep script outside the project. The third is `signoff sim signoff/ldo.toml loadstep stability` and `make crossings` on the extracted core. The target of 160 mV is met at tt, ss_cold and ff_hot (worst 181.6 mV before the replica resize, see the README table for the final figures) but not at the kept crossing, where the rows of 200 mV still hold. A faster step at ff_res_high costs margin at the slow, low-sheet crossing, so the two ends of the bias spread are what is left to close.
+The first two rows are schematic runs of a sweep script kept outside the project. The third is the extracted core in the same script, then `signoff run signoff/ldo.toml` and `make crossings`. The README table has the sign-off figures. The 160 mV target is missed at the kept crossing and at 1.62 V and 85 C of the sign-off corners, where the rows of 200 mV still hold, and the 50 degree target holds at every sign-off corner but not at the slow, low-sheet crossing. A faster step at ff_res_high costs margin at the slow, low-sheet crossing, so the two ends of the bias spread are what is left to close.
