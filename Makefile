@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 
-.PHONY: all test headroom ff3-sweep crossings demo layout signoff clean
+.PHONY: all test headroom ff3-sweep crossings demo layout picture signoff clean
 
 all: gmid layout
 
@@ -25,11 +25,13 @@ ff3-sweep:
 CROSSING_BENCHES := bias loadstep stability powerup_slow accuracy brownout
 
 crossings: layout
+	status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 		for corner in ff_res_high ss_res_low; do \
-			$(SIGNOFF) sim tools/crossings.toml $$bench --corner $$corner || exit 1; \
+			$(SIGNOFF) sim tools/crossings.toml $$bench --corner $$corner || status=1; \
 		done; \
-	done
+	done; \
+	exit $$status
 
 # LAYOUT
 # Magic exits 0 even when the script stops on an error, so the GDS is removed first and
@@ -40,6 +42,11 @@ build/layout/ldo_core.gds: layout/ldo_core.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ldo_core.tcl < /dev/null
 	test -f $@
+
+# README PICTURE OF THE DRAWN CORE (committed, made by tools/layout_png.py)
+PYTHON_EXE ?= python3
+picture: layout
+	$(PYTHON_EXE) tools/layout_png.py
 
 # MAIN JOB
 # Power-up and the 0.1 to 5 mA load step at typical, figures printed.

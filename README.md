@@ -4,6 +4,8 @@ gatefeed_ldo is a capacitor-less low-dropout regulator on SKY130 that supplies 1
 
 The error amplifier has three stages and no compensation capacitor. A PMOS-input five-transistor first stage gives the DC gain, and two common-source stages follow it. Two feed-forward transconductors take the same inputs. ff2 injects into the second stage output, and ff3, folded through current mirrors, drives the pass-device gate directly. The fast ff3 path sets the crossover and the main path takes over below it, so the loop answers a load step within a few ns while keeping its DC accuracy.
 
+The gate is loaded by a resistor and a one-finger replica of the pass device, so that the crossover moves less than the pass device's gm does. A cascode gated by the reference takes the replica's drain, which keeps the replica in step with the pass device at 1.62 V, where DIBL would otherwise double its current. A floor on the first stage's output keeps the main path from winding up in dropout, so the regulator lets go of the gate within about 1.5 us when the supply comes back after a brown-out.
+
 ```
             VIN ──────────────┬───────────────────────┬───────────┐
                               │                       │           │
@@ -19,33 +21,41 @@ The error amplifier has three stages and no compensation capacitor. A PMOS-input
     └─────────────────────────────────────────────── fb           VSS
 ```
 
-ldo_bias and ldo_erramp together form ldo_core, the cell that is to be drawn. ldo is the top level, with ports vin, vss, vref and vout. The 0.6 V reference comes from outside the IP.
+ldo_bias and ldo_erramp together form ldo_core, which is drawn in Magic from the kit's device generators (layout/ldo_core.tcl) with a common-centroid input pair. ldo_pass, ldo_divider and ldo_cout stay schematic, with estimated wire loads. ldo is the top level, with ports vin, vss, vref and vout. The 0.6 V reference comes from outside the IP.
+
+![ldo_core layout](doc/ldo_core_layout.png)
 
 ## Results
 
-Every locked row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), with the rows' own supply and temperature sweeps. These figures come from the whole sign-off run `signoff run signoff/ldo.toml` of the circuit at commit b63c111. They are schematic figures, with estimated wire loads: ldo_core is not drawn yet, so no row is yet met on extracted transistors.
+Every locked row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly) and ff_res_high (ff, 1.62 V, 85 C, high-sheet poly, the crossing kept as a corner), with the rows' own supply and temperature sweeps. The figures come from the whole sign-off run (`.ci/run` on a fresh clone) at commit ac1109d. ldo_core (bias and error amplifier) is simulated as its extracted layout, capacitance only; ldo_pass, ldo_divider and ldo_cout are schematic with estimated wire loads. Every figure below is on that mix and marked "extracted core".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT after power-up, 1 mA load, typical | at least 1.164, at most 1.236 | 1.2009 | V | tt | 1.2009 | 1.2009 | met (schematic) |
-| VOUT after power-up, 1 mA load | at least 1.164, at most 1.236 | 1.2018 | V | ff_hot | 1.2006 | 1.2018 | met (schematic) |
-| Start-up, VIN at 1.62 V to VOUT within 3% | at most 20 | 1.462 | us | ss_cold | 0.55153 | 1.462 | met (schematic) |
-| VOUT error from 1.2 V, 0.1 to 5 mA, load and line | at most 3 | 0.15309 | % | ff_hot temp=85 vdd=1.98 | 0.057923 | 0.15309 | met (schematic) |
-| Dropout at 5 mA, VOUT 2% below its value at 1.8 V | at most 200 | 121.75 | mV | ss_cold temp=-40 | 66.431 | 121.75 | met (schematic) |
-| Quiescent current, no load | at most 250 | 133.8 | uA | tt | 133.8 | 133.8 | met (schematic) |
-| Undershoot, 0.1 to 5 mA in 100 ns | at most 200 | 134.56 | mV | ss_cold | 120.28 | 134.56 | met (schematic) |
-| Overshoot, 5 to 0.1 mA in 100 ns | at most 200 | 146.05 | mV | ss_cold | 130.68 | 146.05 | met (schematic) |
-| Settling to 12 mV of final, either step | at most 2 | 1.0713 | us | ss_cold | 0.82841 | 1.0713 | met (schematic) |
-| Undershoot, stretch goal | at most 120 | 134.56 | mV | ss_cold | 120.28 | 134.56 | missed on the schematic (stretch) |
-| Loop phase margin, broken at the divider tap | at least 45 | 50.956 | deg | ff_hot iload=1m temp=85 vdd=1.98 | 50.956 | 99.702 | met (schematic) |
-| Lowest loop phase below crossover | at least -180 | -159.32 | deg | ss_cold iload=100u temp=85 vdd=1.98 | -159.32 | -86.987 | met (schematic) |
-| PSRR at 10 kHz, 5 mA | at least 40 | 48.4 | dB | ff_hot temp=-40 vdd=1.62 | 48.4 | 57.794 | met (schematic) |
-| Share of samples meeting the 3% and 45 degree rows | at least 0.97 | 1 |  | ss_cold, mean of 100 samples | 1 | 1 | met (schematic) |
-| Model undershoot against the transistors | at most 20 |  | % |  |  |  | not measured |
-| VOUT after a 10 ms supply ramp from the zero-current state, 1 mA load | at least 1.164, at most 1.236 | 1.2018 | V | ff_hot | 1.2006 | 1.2018 | met (schematic) |
-| Bias unit current after a 10 ms supply ramp from the zero state | at least 0.7, at most 1.4 | 0.8584 | uA | ss_cold | 0.8584 | 1.1734 | met (schematic) |
+| VOUT after power-up, 1 mA load, typical | 1.164 to 1.236 | 1.1997 | V | tt | 1.1997 | 1.1997 | met, extracted core |
+| VOUT after power-up, 1 mA load | 1.164 to 1.236 | 1.1995 | V | ss_cold, -40 C, 1.62 V | 1.1995 | 1.1999 | met, extracted core |
+| Start-up, VIN at 1.62 V to VOUT within 3% | at most 20 | 1.482 | us | ff_res_high, -40 C, 1.98 V | 0 | 1.482 | met, extracted core |
+| VOUT error from 1.2 V, 0.1 to 5 mA, load and line | at most 3 | 0.142 | % | ff_res_high, -40 C, 1.62 V | 0.048 | 0.142 | met, extracted core |
+| Dropout at 5 mA, VOUT 2% below its value at 1.8 V | at most 200 | 109.4 | mV | ss_cold, -40 C | 55.5 | 109.4 | met, extracted core |
+| Quiescent current, no load | at most 250 | 153.8 | uA | tt | 153.8 | 153.8 | met, extracted core |
+| Undershoot, 0.1 to 5 mA in 100 ns | at most 200 | 179.5 | mV | ff_res_high, 85 C, 1.62 V | 99.6 | 179.5 | met, extracted core |
+| Overshoot, 5 to 0.1 mA in 100 ns | at most 200 | 183.6 | mV | ff_res_high, 85 C, 1.62 V | 114.9 | 183.6 | met, extracted core |
+| Settling to 12 mV of final, either step | at most 2 | 1.370 | us | ff_res_high, 85 C, 1.62 V | 0.646 | 1.370 | met, extracted core |
+| Undershoot, stretch goal | at most 120 | 179.5 | mV | ff_res_high, 85 C, 1.62 V | 99.6 | 179.5 | missed (stretch, gates nothing) |
+| Loop phase margin, broken at the divider tap | at least 45 | 50.96 | deg | ss_cold, 5 mA, -40 C, 1.62 V | 50.96 | 78.70 | met, extracted core |
+| Lowest loop phase below crossover | at least -180 | -153.2 | deg | ss_cold, 0.1 mA, 85 C, 1.98 V | -153.2 | -101.3 | met, extracted core |
+| PSRR at 10 kHz, 5 mA | at least 40 | 43.37 | dB | ff_res_high, -40 C, 1.62 V | 43.37 | 66.18 | met, extracted core |
+| Share of samples meeting the 3% and 45 degree rows | at least 0.97 | 1 |  | ss_cold, mean of 100 samples | 1 | 1 | met, extracted core |
+| Model undershoot against the transistors | at most 20 |  | % |  |  |  | not measured, model not written |
+| VOUT after a 10 ms supply ramp from the zero state, 1 mA load | 1.164 to 1.236 | 1.1995 | V | ss_cold | 1.1995 | 1.1999 | met, extracted core |
+| VOUT peak above its value before a dip to 1.25 V, 5 mA | at most 200 | 192.3 | mV | ss_cold, 85 C, 1.98 V | 45.2 | 192.3 | met, extracted core |
+| Settling after the supply is back from the dip | at most 2 | 1.467 | us | ff_res_high, -40 C, 1.62 V | 0.016 | 1.467 | met, extracted core |
+| Bias unit current after a 10 ms ramp from the zero state | 0.7 to 1.4 | 0.7172 | uA | ss_cold | 0.7172 | 1.3798 | met, schematic (ldo_bias alone) |
 
-The mismatch row ran 100 fixed-seed samples. The model row has no figure yet because the model is not written. Open items are listed in `signoff/pending`, which CI prints.
+The last three rows and the slow-ramp row are the project's own. The configuration of the drawn core alone (`signoff run signoff/ldo_core.toml`, same run) ends in SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 48 devices and 5 ports, an area of 21,390 um2, its stage 3 ceiling row met (at least 120 uA; 165.2 to 318.6 uA, least at ss_cold) and the planted layout fault caught by LVS. The whole run of signoff/ldo.toml ends in SIGNOFF OPEN, with only the model row open.
+
+The power-up bench also prints the highest VOUT during the 10 us supply ramp, with no limit set: 1.410 to 1.507 V over all corners and sweep points (worst ss_cold, 85 C, 1.98 V; 1.477 V at tt), from the same run. VOUT follows the ramp until the loop takes hold.
+
+The bias row has little room at both ends (0.717 uA at ss_cold, 1.380 uA at ff_hot), because the bias unit now rises with temperature on purpose (see the note on the load-step spread). The brown-out peak at the slow, low-sheet crossing, which CI does not run, misses its row (247.6 mV, `make crossings`) and is listed in `signoff/pending`. Open items are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -61,19 +71,20 @@ The tests:
 make test
 ```
 
-`make` builds the gm/ID tables under build/. `make signoff` runs the whole sign-off, as CI does. `make headroom`, `make ff3-sweep` and `make pass-pole` are the runs that the design review asked for, and `make candidate-check` sets the loop model of the drawn sizes beside them. `make candidate` searches the sizes against the plan's rules and reports that no candidate meets every one of them (see doc/design_review.rst, finding 14).
+`make` builds the gm/ID tables and the ldo_core layout under build/. `make signoff` runs the whole sign-off of both configurations, as CI does: signoff/ldo_core.toml judges the drawn core alone (DRC, LVS, extraction, its stage 3 ceiling row and the planted layout fault), and signoff/ldo.toml runs every row of the specification on the regulator with the extracted core. `make crossings` runs each block's shortest bench at the process and passive crossings outside CI. `make headroom`, `make ff3-sweep` and `make pass-pole` are the runs that the design review asked for. `make candidate` and `make candidate-check` stop, because the loop model has no cascoded replica (see the note on the loop model in doc/notes). `make picture` redraws the layout picture above.
 
 ## Tools
 
-The project needs ngspice, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, Magic, Netgen and KLayout, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
+| layout/ | the Magic Tcl script that draws ldo_core |
 | benches/ | ngspice testbenches, one per bench, and `measure.py`, which takes their figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | gm/ID tables, loop model and candidate search, headroom listing, ff3 sweep |
+| tools/ | gm/ID tables, loop model and candidate search, headroom listing, ff3 sweep, crossings configuration, layout picture |
 | tests/ | pytest tests, with hand-written inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the design review table and notes on each design failure met |

@@ -6,7 +6,7 @@ These runs are not rows of the specification. They check the assumptions that th
 
 `make headroom` solves the operating point at tt, ss_cold and ff_hot with no load and at 0.1, 1 and 5 mA, and lists vds - vdsat of every ldo_erramp device. It fails when a signal-path device is under 50 mV. The replica XMrep is a diode and is listed but not judged.
 
-The first run failed once: XMpo at ff_hot with no load had -23 mV (see the note on the ff3 source mirror). After the fix the run passes, and the eight smallest margins are:
+The first run failed once: XMpo at ff_hot with no load had -23 mV (see the note on the ff3 source mirror). After the fix the run passed on the first circuit, whose eight smallest margins were:
 
 | Device | Margin (mV) | Where |
 |---|---|---|
@@ -18,6 +18,14 @@ The first run failed once: XMpo at ff_hot with no load had -23 mV (see the note 
 | XMtf2 | 111 | ss_cold, 5 mA |
 | XMf2b | 154 | ff_hot, 5 mA |
 | XMtf3 | 155 | ss_cold, no load |
+
+The run on the present circuit fails with 31 device operating points under 50 mV (`make headroom`, schematic, before the stage 1 tail went to half a unit). They fall in three groups:
+
+- XMck and XMrc are listed LOW at every point. XMck is the source of the n1 floor and carries no current outside dropout. XMrc is a closed switch at high supply by design (see the note on the replica at low supply).
+- XMf3a and XMf3b have 19 mV at ff_hot. The ff3 pair now runs near strong inversion in 1.5 um units, with a saturation voltage of 0.33 V.
+- XMtf2 has 13 mV at ss_cold and XMpo 48.6 mV at ff_hot with no load.
+
+The listing judges the plan's 50 mV rule, which is not a row. Every row holds at these corners in the sign-off run. The headroom script has not been taught which devices leave saturation by design, so the run stays failing and is recorded here.
 
 ## ff3 linear range
 
@@ -44,6 +52,33 @@ At 100 mV on fb, which is 200 mV at VOUT, ff3 gives 57 to 65% of its full 40 uA 
 | ff_hot | 1 mA | 1662 | 1684 | 1.014 |
 | ff_hot | 5 mA | 5976 | 6201 | 1.038 |
 
+## Crossings
+
+`make crossings` runs each block's shortest bench at the two passive-against-transistor crossings, both supply ends and both temperature ends: ff with high-sheet poly (ff_res_high, a corner of the sign-off since it missed rows in the first circuit) and ss with low-sheet poly (ss_res_low). Slow and cold is the ss_cold corner, and fast and hot at low supply is ff_hot at 1.62 V, both swept in the sign-off. The figures below are from `make crossings` on the circuit as committed with this record, with ldo_core extracted.
+
+| Bench, figure | ff_res_high | ss_res_low | Row |
+|---|---|---|---|
+| bias, unit current after a 10 ms ramp (uA) | 0.965 | 0.993 | 0.7 to 1.4 |
+| loadstep, undershoot (mV) | 115.3 to 179.6 | 95.0 to 134.0 | at most 200 |
+| loadstep, overshoot (mV) | 131.8 to 183.6 | 107.9 to 145.0 | at most 200 |
+| loadstep, settling (us) | 0.91 to 1.37 | 0.57 to 0.86 | at most 2 |
+| stability, margin (deg) | 59.0 to 78.7 | 46.0 to 70.3 | at least 45 |
+| stability, lowest phase (deg) | -148.1 | -154.5 | at least -180 |
+| powerup_slow, VOUT (V) | 1.1997 | 1.1995 | 1.164 to 1.236 |
+| accuracy, error (%) | 0.060 to 0.142 | 0.062 to 0.076 | at most 3 |
+| brownout, peak (mV) | 45.2 to 134.7 | 183.4 to 247.6 | at most 200 |
+| brownout, settling (us) | 0.11 to 1.47 | 0 to 0.40 | at most 2 |
+
+Each range runs over 1.62 and 1.98 V and -40 and 85 C, and the stability range also over 0.1, 1 and 5 mA. One figure misses its row: the brown-out peak at ss_res_low reaches 205.2 mV at 1.62 V and 247.6 mV at 1.98 V, both at 85 C. It stands in signoff/pending with the three attempts of the note on brown-out recovery. The design target of the load step (160 mV and 50 degrees) is missed at ff_res_high (179.6 mV) and at ss_res_low (46.0 degrees, 5 mA, 1.62 V, -40 C), as the note on the load-step spread records.
+
+The first circuit, run the same way before the repairs, gave at ff_res_high 224.3 mV of undershoot, 254.9 mV of overshoot and 2.13 us of settling at 1.62 V and -40 C, and 213.6, 226.9 mV and 2.02 us at 1.62 V and 85 C. At ss_res_low it met every load-step row (at most 115 mV), with a least margin of 46.9 degrees at 1 mA, 1.98 V and 85 C.
+
+## Extracted core in the decks
+
+With ldo_core listed in signoff/ldo.toml under its layout key, each run folder's cells.spice opens with the line `* ldo_core, extracted by Magic` followed by the flat extracted subcircuit (208 coupling and ground capacitors at the time of this record), and `.subckt ldo_core` appears nowhere else in the deck. This was read in the accuracy and loadstep run folders of `signoff sim signoff/ldo.toml accuracy` and `loadstep` at tt. Only ldo_pass, ldo_divider and ldo_cout are simulated from their schematics.
+
 ## Loop model against the transistors
 
-`make candidate-check` evaluates the loop model on the sizes in the cell files. Its margins lie within 1.5 degrees of the Tian-method runs of `signoff sim signoff/ldo.toml stability` at 0.1, 1 and 5 mA at all three corners, and its behavioural load step within 8% of the loadstep bench (130 against 120 mV undershoot at ff_hot, the largest gap). It reports two plan rules as missed: the lag zero at 0.36 to 0.39 fc at 0.1 mA and the gate pole at 1.53 fc at ff_hot and 1 mA (finding 14 of the review table).
+This section is of the first circuit. The loop model has no cascoded replica, and `make candidate-check` now stops with that reason.
+
+`make candidate-check` evaluated the loop model on the sizes in the cell files. Its margins lie within 1.5 degrees of the Tian-method runs of `signoff sim signoff/ldo.toml stability` at 0.1, 1 and 5 mA at all three corners, and its behavioural load step within 8% of the loadstep bench (130 against 120 mV undershoot at ff_hot, the largest gap). It reports two plan rules as missed: the lag zero at 0.36 to 0.39 fc at 0.1 mA and the gate pole at 1.53 fc at ff_hot and 1 mA (finding 14 of the review table).
