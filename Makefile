@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 
-.PHONY: all test headroom ff3-sweep crossings demo layout picture signoff clean
+.PHONY: all test headroom ff3-sweep crossings demo layout picture plots model-params signoff clean
 
 all: gmid layout
 
@@ -47,6 +47,23 @@ build/layout/ldo_core.gds: layout/ldo_core.tcl
 PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) tools/layout_png.py
+
+# DATASHEET PLOTS (doc/plots, committed)
+# Each plot bench runs at its corners' own supply and temperature, two cores at a time.
+plots: layout picture
+	$(SIGNOFF) sim tools/plots.toml plot_loadstep --corner tt,ss_cold,ff_hot -j 2
+	$(SIGNOFF) sim tools/plots.toml plot_loop --corner tt --at iload=100u,1m,5m -j 2
+	$(SIGNOFF) sim tools/plots.toml plot_psrr --corner tt -j 2
+	$(SIGNOFF) sim tools/plots.toml plot_dropout --corner tt,ss_cold -j 2
+	$(SIGNOFF) sim tools/plots.toml plot_brownout --corner tt -j 2
+	$(SIGNOFF) sim tools/plots.toml plot_powerup --corner tt -j 2
+	$(PYTHON) tools/plots.py
+
+# MODEL PARAMETERS (model/ldo_params_tt.txt, committed)
+# Written by the model bench's block simulations at typical.
+model-params: layout
+	$(SIGNOFF) sim signoff/ldo.toml model --corner tt --out build/signoff/model-params
+	cp build/signoff/model-params/spec/model/tt/ldo_params.txt model/ldo_params_tt.txt
 
 # MAIN JOB
 # Power-up and the 0.1 to 5 mA load step at typical, figures printed.

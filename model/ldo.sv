@@ -1,0 +1,372 @@
+// Real-number model of the gatefeed_ldo regulator, integrated at a fixed step with parameters from its block simulations.
+`timescale 1ns / 1ps
+
+module ldo #(
+    parameter PARAMS = "ldo_params.txt",  // +ldo_params=FILE overrides
+    parameter real STEP_NS = 0.1,
+    parameter real REF_OHMS = 10e3  // source resistance of the reference, as in the datasheet's benches
+) (
+    input  real vin,    // V
+    input  real vref,   // V, open-circuit voltage of the reference
+    input  real iload,  // A, drawn from vout
+    output real vout    // V
+);
+
+  // CURVES
+  // Each node curve lies on its own uniform axis, held flat beyond its ends.
+  localparam int CURVES = 5;
+  localparam int POINTS = 512;
+  localparam int N1_LOAD = 0, STAGE2 = 1, N2_LOAD = 2, PULL_UP = 3, PASS_CG = 4;
+  localparam int GRIDS = 2;
+  localparam int GRID_POINTS = 64 * 256;
+  localparam int PASS = 0, STAGE3 = 1;
+  localparam int SCALARS = 38;
+
+  real curve_value[CURVES * POINTS];
+  real curve_start[CURVES];
+  real curve_step[CURVES];
+  int  curve_count[CURVES];
+  int  curve_filled[CURVES];
+  bit  [CURVES-1:0] curve_declared[3];
+
+  // Two-way tables (pass current over VSG and VSD, stage 3 sink over n2 and gate), first axis fastest.
+  real grid_value[GRIDS * GRID_POINTS];
+  real grid_start[GRIDS][2];
+  real grid_step[GRIDS][2];
+  int  grid_count[GRIDS][2];
+  int  grid_filled[GRIDS];
+  bit  [5:0] grid_declared[GRIDS];
+
+  // SCALAR PARAMETERS
+  real format;
+  real it1, gm1, vos1, c1, p1a, p1b;          // stage 1 pair into n1, its two halves' poles in Hz
+  real it2, gmf2, vos2, c2, pf2a, pf2b;       // ff2 into n2, its two halves' poles in Hz
+  real it3, gmf3, vos3, pf3a, pf3b;           // ff3 into gate
+  real i3max;                                 // stage 3 sink ceiling
+  real cg_core, c_gate_wire, c_fb_core;
+  real c_ref, c_fb_ref;                       // reference pin, and its coupling from fb
+  real cout, c_wire, r_cap, r_source, r_drain;
+  real r_upper, r_lower, c_bypass, c_tap;
+  real n1_op, n2_op, gate_op, fb_op, vout_op; // light-load operating point
+  bit  [SCALARS-1:0] scalar_seen;
+
+  // STATE
+  real n1, n2, gate, vcap, fb, vr;
+  real st1a, st1b, ff2a, ff2b, ff3a, ff3b;  // each pair's two halves behind their poles
+  real ipass, idiv, icap;
+  real dt, lag1a, lag1b, lag2a, lag2b, lag3a, lag3b, lag_ref;
+  bit  started;
+
+  // READING THE PARAMETER FILE
+  task automatic scalar(input int index, input real value, output real target);
+    if (scalar_seen[index]) $fatal(1, "ldo: parameter %0d given twice", index);
+    scalar_seen[index] = 1'b1;
+    target = value;
+  endtask
+
+  task automatic axis(input int kind, input int which, input real value);
+    if (curve_declared[kind][which]) $fatal(1, "ldo: curve %0d declared twice", which);
+    curve_declared[kind][which] = 1'b1;
+    case (kind)
+      0: curve_start[which] = value;
+      1: curve_step[which] = value;
+      default: curve_count[which] = int'(value);
+    endcase
+  endtask
+
+  task automatic point(input int which, input real value);
+    if (curve_filled[which] >= POINTS) $fatal(1, "ldo: curve %0d has over %0d points", which, POINTS);
+    curve_value[which * POINTS + curve_filled[which]] = value;
+    curve_filled[which] += 1;
+  endtask
+
+  task automatic grid_axis(input int which, input int entry, input real value);
+    if (grid_declared[which][entry]) $fatal(1, "ldo: axis entry %0d of table %0d given twice", entry, which);
+    grid_declared[which][entry] = 1'b1;
+    case (entry % 3)
+      0: grid_start[which][entry / 3] = value;
+      1: grid_step[which][entry / 3] = value;
+      default: grid_count[which][entry / 3] = int'(value);
+    endcase
+  endtask
+
+  task automatic grid_point(input int which, input real value);
+    if (grid_filled[which] >= GRID_POINTS) $fatal(1, "ldo: table %0d has over %0d points", which, GRID_POINTS);
+    grid_value[which * GRID_POINTS + grid_filled[which]] = value;
+    grid_filled[which] += 1;
+  endtask
+
+  function automatic bit blank(input string line);
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") return line[i] == "#";
+    return 1'b1;
+  endfunction
+
+  task automatic read_parameters(input string path);
+    int fd, fields, number;
+    string line;
+    reg [8*32-1:0] key;
+    real value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "ldo: cannot open parameter file %0s", path);
+    number = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      void'($fgets(line, fd));
+      number += 1;
+      if (blank(line)) continue;
+      fields = $sscanf(line, "%s %g", key, value);
+      if (fields != 2) $fatal(1, "ldo: %0s line %0d is not a name and a number", path, number);
+      case (key)
+        "format":            scalar(0, value, format);
+        "it1":               scalar(1, value, it1);
+        "gm1":               scalar(2, value, gm1);
+        "vos1":              scalar(3, value, vos1);
+        "c1":                scalar(4, value, c1);
+        "it2":               scalar(5, value, it2);
+        "gmf2":              scalar(6, value, gmf2);
+        "vos2":              scalar(7, value, vos2);
+        "c2":                scalar(8, value, c2);
+        "pf2a":              scalar(9, value, pf2a);
+        "pf2b":              scalar(10, value, pf2b);
+        "it3":               scalar(11, value, it3);
+        "gmf3":              scalar(12, value, gmf3);
+        "vos3":              scalar(13, value, vos3);
+        "pf3a":              scalar(14, value, pf3a);
+        "pf3b":              scalar(15, value, pf3b);
+        "i3max":             scalar(16, value, i3max);
+        "cg_core":           scalar(17, value, cg_core);
+        "c_fb_core":         scalar(18, value, c_fb_core);
+        "cout":              scalar(19, value, cout);
+        "n1_op":             scalar(20, value, n1_op);
+        "n2_op":             scalar(21, value, n2_op);
+        "gate_op":           scalar(22, value, gate_op);
+        "fb_op":             scalar(23, value, fb_op);
+        "vout_op":           scalar(24, value, vout_op);
+        "r_upper":           scalar(25, value, r_upper);
+        "r_lower":           scalar(26, value, r_lower);
+        "c_bypass":          scalar(27, value, c_bypass);
+        "c_tap":             scalar(28, value, c_tap);
+        "r_source":          scalar(29, value, r_source);
+        "r_drain":           scalar(30, value, r_drain);
+        "r_cap":             scalar(31, value, r_cap);
+        "c_wire":            scalar(32, value, c_wire);
+        "c_gate_wire":       scalar(33, value, c_gate_wire);
+        "c_ref":             scalar(34, value, c_ref);
+        "c_fb_ref":          scalar(35, value, c_fb_ref);
+        "p1a":               scalar(36, value, p1a);
+        "p1b":               scalar(37, value, p1b);
+        "n1_load_start":     axis(0, N1_LOAD, value);
+        "n1_load_step":      axis(1, N1_LOAD, value);
+        "n1_load_count":     axis(2, N1_LOAD, value);
+        "n1_load":           point(N1_LOAD, value);
+        "stage2_start":      axis(0, STAGE2, value);
+        "stage2_step":       axis(1, STAGE2, value);
+        "stage2_count":      axis(2, STAGE2, value);
+        "stage2":            point(STAGE2, value);
+        "n2_load_start":     axis(0, N2_LOAD, value);
+        "n2_load_step":      axis(1, N2_LOAD, value);
+        "n2_load_count":     axis(2, N2_LOAD, value);
+        "n2_load":           point(N2_LOAD, value);
+        "pull_up_start":     axis(0, PULL_UP, value);
+        "pull_up_step":      axis(1, PULL_UP, value);
+        "pull_up_count":     axis(2, PULL_UP, value);
+        "pull_up":           point(PULL_UP, value);
+        "pass_cg_start":     axis(0, PASS_CG, value);
+        "pass_cg_step":      axis(1, PASS_CG, value);
+        "pass_cg_count":     axis(2, PASS_CG, value);
+        "pass_cg":           point(PASS_CG, value);
+        "pass_vsg_start":    grid_axis(PASS, 0, value);
+        "pass_vsg_step":     grid_axis(PASS, 1, value);
+        "pass_vsg_count":    grid_axis(PASS, 2, value);
+        "pass_vsd_start":    grid_axis(PASS, 3, value);
+        "pass_vsd_step":     grid_axis(PASS, 4, value);
+        "pass_vsd_count":    grid_axis(PASS, 5, value);
+        "pass":              grid_point(PASS, value);
+        "stage3_n2_start":   grid_axis(STAGE3, 0, value);
+        "stage3_n2_step":    grid_axis(STAGE3, 1, value);
+        "stage3_n2_count":   grid_axis(STAGE3, 2, value);
+        "stage3_gate_start": grid_axis(STAGE3, 3, value);
+        "stage3_gate_step":  grid_axis(STAGE3, 4, value);
+        "stage3_gate_count": grid_axis(STAGE3, 5, value);
+        "stage3":            grid_point(STAGE3, value);
+        default: $fatal(1, "ldo: %0s line %0d names no parameter", path, number);
+      endcase
+    end
+    $fclose(fd);
+
+    // COMPLETENESS
+    if (scalar_seen != {SCALARS{1'b1}}) $fatal(1, "ldo: %0s lacks a parameter (seen %b)", path, scalar_seen);
+    if (format != 1) $fatal(1, "ldo: %0s is of format %0g, not 1", path, format);
+    for (int which = 0; which < CURVES; which++) begin
+      if (!(curve_declared[0][which] && curve_declared[1][which] && curve_declared[2][which]))
+        $fatal(1, "ldo: curve %0d lacks its axis", which);
+      if (curve_count[which] < 2 || curve_count[which] > POINTS || curve_filled[which] != curve_count[which]
+          || !(curve_step[which] > 0))
+        $fatal(1, "ldo: curve %0d has %0d of %0d points", which, curve_filled[which], curve_count[which]);
+    end
+    for (int which = 0; which < GRIDS; which++) begin
+      if (grid_declared[which] != 6'b111111) $fatal(1, "ldo: table %0d lacks its axes", which);
+      if (grid_count[which][0] < 2 || grid_count[which][1] < 2 || !(grid_step[which][0] > 0)
+          || !(grid_step[which][1] > 0) || grid_filled[which] != grid_count[which][0] * grid_count[which][1])
+        $fatal(1, "ldo: table %0d has %0d of %0d by %0d points", which, grid_filled[which], grid_count[which][1],
+               grid_count[which][0]);
+    end
+    if (!(it1 > 0 && it2 > 0 && it3 > 0 && gm1 > 0 && gmf2 > 0 && gmf3 > 0 && i3max > 0))
+      $fatal(1, "ldo: a tail, transconductance or ceiling in %0s is not positive", path);
+    if (!(c1 > 0 && c2 > 0 && cg_core > 0 && c_ref > 0 && cout > 0 && r_upper > 0 && r_lower > 0))
+      $fatal(1, "ldo: a capacitance or divider resistance in %0s is not positive", path);
+  endtask
+
+  // LOOKUP
+  function automatic real at(input int which, input real x);
+    real position, fraction;
+    int index;
+    position = (x - curve_start[which]) / curve_step[which];
+    if (position <= 0) return curve_value[which * POINTS];
+    if (position >= curve_count[which] - 1) return curve_value[which * POINTS + curve_count[which] - 1];
+    index = int'($floor(position));
+    fraction = position - index;
+    return curve_value[which * POINTS + index] * (1 - fraction) + curve_value[which * POINTS + index + 1] * fraction;
+  endfunction
+
+  function automatic real slope(input int which, input real x);
+    real h;
+    h = curve_step[which];
+    return (at(which, x + h) - at(which, x - h)) / (2 * h);
+  endfunction
+
+  function automatic real grid_row(input int which, input int row, input real x);
+    real position, fraction;
+    int base, count, index;
+    base = which * GRID_POINTS + row * grid_count[which][0];
+    count = grid_count[which][0];
+    position = (x - grid_start[which][0]) / grid_step[which][0];
+    if (position <= 0) return grid_value[base];
+    if (position >= count - 1) return grid_value[base + count - 1];
+    index = int'($floor(position));
+    fraction = position - index;
+    return grid_value[base + index] * (1 - fraction) + grid_value[base + index + 1] * fraction;
+  endfunction
+
+  function automatic real grid(input int which, input real x, input real y);
+    real position, fraction;
+    int row;
+    position = (y - grid_start[which][1]) / grid_step[which][1];
+    if (position <= 0) return grid_row(which, 0, x);
+    if (position >= grid_count[which][1] - 1) return grid_row(which, grid_count[which][1] - 1, x);
+    row = int'($floor(position));
+    fraction = position - row;
+    return grid_row(which, row, x) * (1 - fraction) + grid_row(which, row + 1, x) * fraction;
+  endfunction
+
+  function automatic real clip(input real x, input real low, input real high);
+    return x < low ? low : (x > high ? high : x);
+  endfunction
+
+  function automatic real lag_factor(input real pole_hz);
+    return 1.0 - $exp(-2.0 * 3.14159265358979 * pole_hz * dt);
+  endfunction
+
+  // TRANSCONDUCTORS
+  function automatic real stage1(input real error);
+    return it1 * $tanh(gm1 * (error - vos1) / it1);
+  endfunction
+
+  function automatic real ff2(input real error);
+    return -it2 * $tanh(gmf2 * (error - vos2) / it2);
+  endfunction
+
+  function automatic real ff3(input real error);
+    return it3 * $tanh(gmf3 * (error - vos3) / it3);
+  endfunction
+
+  // START
+  // From the light-load operating point when the supply is already up at the first step, else
+  // discharged with the gate at the supply.
+  task automatic start();
+    if (vin > vout_op + 0.3) begin
+      n1 = n1_op; n2 = n2_op; gate = gate_op; vcap = vout_op; fb = fb_op;
+    end else begin
+      n1 = n1_op; n2 = 0.0; gate = vin; vcap = 0.0; fb = 0.0;
+    end
+    vr = vref;
+    st1a = 0.5 * stage1(fb - vr); st1b = st1a;
+    ff2a = 0.5 * ff2(fb - vr); ff2b = ff2a;
+    ff3a = 0.5 * ff3(fb - vr); ff3b = ff3a;
+    ipass = 0.0;
+    vout = vcap;
+    started = 1'b1;
+  endtask
+
+  // ONE STEP
+  task automatic advance();
+    real error, vsg, source, drain, current, conductance, capacitance, dvcap, dfb;
+
+    error = fb - vr;
+
+    // stage 1 into n1, an integrator with its slew limit
+    st1a += (0.5 * stage1(error) - st1a) * lag1a;
+    st1b += (0.5 * stage1(error) - st1b) * lag1b;
+    current = st1a + st1b + at(N1_LOAD, n1);
+    conductance = clip(-slope(N1_LOAD, n1), 0.0, 1.0);
+    n1 = clip(n1 + dt * current / (c1 + dt * conductance), 0.0, vin);
+
+    // stage 2 and ff2 into n2
+    ff2a += (0.5 * ff2(error) - ff2a) * lag2a;
+    ff2b += (0.5 * ff2(error) - ff2b) * lag2b;
+    current = at(N2_LOAD, n2) + at(STAGE2, n1) + ff2a + ff2b;
+    conductance = clip(-slope(N2_LOAD, n2), 0.0, 1.0);
+    n2 = clip(n2 + dt * current / (c2 + dt * conductance), 0.0, vin);
+
+    // gate: pull-up, ff3, and stage 3 up to its ceiling
+    ff3a += (0.5 * ff3(error) - ff3a) * lag3a;
+    ff3b += (0.5 * ff3(error) - ff3b) * lag3b;
+    vsg = vin - gate;
+    current = at(PULL_UP, vsg) + ff3a + ff3b - clip(grid(STAGE3, n2, gate), 0.0, i3max);
+    conductance = clip(slope(PULL_UP, vsg), 0.0, 1.0);
+    capacitance = cg_core + c_gate_wire + at(PASS_CG, vsg);
+    gate = clip(gate + dt * current / (capacitance + dt * conductance), 0.0, vin);
+
+    // pass device, with the drops of its source and drain lines
+    idiv = (vout - fb) / r_upper;
+    repeat (4) begin
+      source = vin - r_source * ipass;
+      drain = vcap + r_cap * (ipass - iload - idiv) + r_drain * ipass;
+      ipass = grid(PASS, source - gate, source - drain);
+    end
+
+    // output node and divider tap
+    icap = ipass - iload - idiv;
+    dvcap = dt * icap / (cout + c_wire);
+    vcap += dvcap;
+    vout = vcap + r_cap * icap;
+    dfb = (c_bypass * dvcap + dt * ((vout - fb) / r_upper - fb / r_lower)) / (c_bypass + c_tap + c_fb_core);
+    fb += dfb;
+
+    // reference pin behind its source resistance, kicked by fb through the input pairs
+    vr += (vref - vr) * lag_ref + c_fb_ref / c_ref * dfb;
+  endtask
+
+  // RUN
+  initial begin
+    string path;
+    path = PARAMS;
+    void'($value$plusargs("ldo_params=%s", path));
+    read_parameters(path);
+    dt = STEP_NS * 1e-9;
+    lag1a = lag_factor(p1a); lag1b = lag_factor(p1b);
+    lag2a = lag_factor(pf2a); lag2b = lag_factor(pf2b);
+    lag3a = lag_factor(pf3a); lag3b = lag_factor(pf3b);
+    lag_ref = REF_OHMS > 0 ? 1.0 - $exp(-dt / (REF_OHMS * c_ref)) : 1.0;
+    vout = 0.0;
+    started = 1'b0;
+    forever begin
+      #(STEP_NS);
+      if (!started) start();
+      advance();
+    end
+  end
+
+endmodule
