@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 
-.PHONY: all test headroom ff3-sweep crossings demo layout picture plots model-params signoff clean
+.PHONY: all test headroom ff3-sweep crossings demo layout picture plots model-params error-budget signoff clean
 
 all: gmid layout
 
@@ -64,6 +64,13 @@ plots: layout picture
 model-params: layout
 	$(SIGNOFF) sim signoff/ldo.toml model --corner tt --out build/signoff/model-params
 	cp build/signoff/model-params/spec/model/tt/ldo_params.txt model/ldo_params_tt.txt
+
+# OUTPUT-ACCURACY ERROR BUDGET (doc/datasheet.md)
+# The accuracy bench at every corner and sweep point, and the 100-sample mismatch run.
+error-budget: layout
+	$(SIGNOFF) sim signoff/ldo.toml accuracy --out build/signoff/budget-accuracy -j 4
+	$(SIGNOFF) sim signoff/ldo.toml mismatch --samples 100 --out build/signoff/budget-mismatch -j 4
+	$(PYTHON) tools/error_budget.py build/signoff/budget-accuracy/spec/accuracy build/signoff/budget-mismatch/spec/mismatch
 
 # MAIN JOB
 # Power-up and the 0.1 to 5 mA load step at typical, figures printed.

@@ -22,16 +22,16 @@ Rload vout 0 1e12
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(fbtap) v(fbin) i(vinj)
+save v(vout) v(vref) v(fbtap) v(fbin) i(vinj)
 
 * ACCURACY
 destroy all
 op
-wrdata mismatch_accuracy_100u.txt v(vout)
+wrdata mismatch_accuracy_100u.txt v(vout) v(vref) v(fbtap)
 alter Iload dc = 5m
 destroy all
 op
-wrdata mismatch_accuracy_5m.txt v(vout)
+wrdata mismatch_accuracy_5m.txt v(vout) v(vref) v(fbtap)
 alter Iload dc = 0
 
 * LOOP GAIN, 0.1 MA

@@ -18,6 +18,8 @@ VREF = 0.6
 LIGHT_LOAD = 100e-6
 ERROR_SPAN = 0.3  # fb either side of its working point
 ERROR_STEP = 2e-3
+FIT_ROUNDS = 20
+TANH_MISFIT = 0.1  # rms misfit of a pair's tanh, as a share of its tail
 NODE_STEP = 10e-3
 GATE_STEP = 0.2
 PASS_VSG_STEP = 10e-3
@@ -274,24 +276,44 @@ def wire_estimates(path=os.path.join(ROOT, "cells", "ldo.spice")):
 
 # FITS
 
-def transconductor(error, current):
-    """Tail, transconductance and input offset of a pair's output current against fb - vref, read
-    as a tanh: half the swing, the slope where the current crosses mid-swing, and that crossing."""
-    top, bottom = float(np.max(current)), float(np.min(current))
-    tail = (top - bottom) / 2
-    middle = (top + bottom) / 2
-    if tail <= 0:
-        raise CharacteriseError("a transconductor's current does not move with fb")
-    sign = 1.0 if current[-1] > current[0] else -1.0
-    rising = sign * (current - middle)
+def crossing(error, rising):
     above = np.nonzero(rising >= 0)[0]
     if len(above) == 0 or above[0] == 0:
         raise CharacteriseError("a transconductor's current never crosses mid-swing inside the sweep")
     k = above[0]
-    offset = error[k - 1] + (error[k] - error[k - 1]) * (0 - rising[k - 1]) / (rising[k] - rising[k - 1])
+    return float(error[k - 1] + (error[k] - error[k - 1]) * (0 - rising[k - 1]) / (rising[k] - rising[k - 1]))
+
+
+def transconductor(error, current):
+    """Tail, transconductance and input offset of a pair's output current against fb - vref, read as
+    middle + tail tanh(gm (error - offset) / tail). gm is the slope where the current crosses its
+    mid-swing. The middle, tail and offset are then fitted to the whole curve by least squares."""
+    top, bottom = float(np.max(current)), float(np.min(current))
+    if top <= bottom:
+        raise CharacteriseError("a transconductor's current does not move with fb")
+    sign = 1.0 if current[-1] > current[0] else -1.0
+    middle, tail = (top + bottom) / 2, (top - bottom) / 2
+    offset = crossing(error, sign * (current - middle))
     near = np.abs(error - offset) <= 4 * ERROR_STEP
-    gm = float(np.polyfit(error[near], current[near], 1)[0])
-    return {"tail": tail, "gm": gm, "offset": float(offset), "middle": middle}
+    gm = abs(float(np.polyfit(error[near], current[near], 1)[0]))
+
+    # Gauss-Newton on middle, tail and offset, a fixed number of steps
+    for _ in range(FIT_ROUNDS):
+        u = gm * (error - offset) / tail
+        t = np.tanh(u)
+        slope = 1 - t ** 2
+        residual = current - middle - sign * tail * t
+        jacobian = np.column_stack([np.ones_like(error), sign * (t - u * slope), -sign * gm * slope])
+        step = np.linalg.lstsq(jacobian, residual, rcond=None)[0]
+        middle, tail, offset = middle + step[0], max(tail + step[1], 0.5 * tail), offset + step[2]
+
+    span = (error[-1] - error[0]) / 2
+    if abs(offset - (error[-1] + error[0]) / 2) > span - 4 * ERROR_STEP:
+        raise CharacteriseError(f"a transconductor's offset of {offset * 1e3:.1f} mV lies at the edge of the sweep")
+    misfit = float(np.sqrt(np.mean((current - middle - sign * tail * np.tanh(gm * (error - offset) / tail)) ** 2)))
+    if misfit > TANH_MISFIT * tail:
+        raise CharacteriseError(f"a transconductor's current is not a tanh ({misfit / tail:.0%} of its tail off)")
+    return {"tail": tail, "gm": sign * gm, "offset": offset, "middle": middle, "misfit": misfit / tail}
 
 
 def halves_lags(frequency, response, limits=LAG_BAND):
