@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
 
-.PHONY: all test headroom ff3-sweep crossings demo layout picture plots model-params error-budget signoff clean
+.PHONY: all test headroom ff3-sweep crossings demo layout picture plots model-params error-budget datasheet-table signoff clean
 
 all: gmid layout
 
@@ -57,6 +57,7 @@ plots: layout picture
 	$(SIGNOFF) sim tools/plots.toml plot_dropout --corner tt,ss_cold -j 2
 	$(SIGNOFF) sim tools/plots.toml plot_brownout --corner tt -j 2
 	$(SIGNOFF) sim tools/plots.toml plot_powerup --corner tt -j 2
+	$(SIGNOFF) sim tools/plots.toml model --corner tt -j 2
 	$(PYTHON) tools/plots.py
 
 # MODEL PARAMETERS (model/ldo_params_tt.txt, committed)
@@ -71,6 +72,17 @@ error-budget: layout
 	$(SIGNOFF) sim signoff/ldo.toml accuracy --out build/signoff/budget-accuracy -j 4
 	$(SIGNOFF) sim signoff/ldo.toml mismatch --samples 100 --out build/signoff/budget-mismatch -j 4
 	$(PYTHON) tools/error_budget.py build/signoff/budget-accuracy/spec/accuracy build/signoff/budget-mismatch/spec/mismatch
+
+# DATASHEET TABLE
+# Every bench at the typical point (tt, 1.8 V, 27 C), then the table against the last whole
+# sign-off run of both configurations (make signoff).
+TYPICAL_BENCHES := powerup accuracy dropout iq loadstep stability psrr powerup_slow brownout bias model
+
+datasheet-table: layout
+	$(SIGNOFF) sim signoff/ldo.toml $(TYPICAL_BENCHES) --corner tt --at vdd=1.8 --at temp=27 --samples 0 \
+		--out build/signoff/typical -j 4
+	$(PYTHON) tools/datasheet_table.py build/signoff/typical/spec/values.csv \
+		build/signoff/ldo/spec/values.csv build/signoff/ldo_core/spec/values.csv
 
 # MAIN JOB
 # Power-up and the 0.1 to 5 mA load step at typical, figures printed.

@@ -58,14 +58,15 @@ module ldo #(
   bit  started;
 
   // READING THE PARAMETER FILE
-  task automatic scalar(input int index, input real value, output real target);
-    if (scalar_seen[index]) $fatal(1, "ldo: parameter %0d given twice", index);
+  task automatic scalar(input int index, input reg [8*32-1:0] key, input real value, output real target);
+    if (scalar_seen[index]) $fatal(1, "ldo: %0s given twice", key);
     scalar_seen[index] = 1'b1;
     target = value;
   endtask
 
   task automatic axis(input int kind, input int which, input real value);
     if (curve_declared[kind][which]) $fatal(1, "ldo: curve %0d declared twice", which);
+    if (kind == 2 && value != $floor(value)) $fatal(1, "ldo: curve %0d has a count of %0g points", which, value);
     curve_declared[kind][which] = 1'b1;
     case (kind)
       0: curve_start[which] = value;
@@ -82,6 +83,7 @@ module ldo #(
 
   task automatic grid_axis(input int which, input int entry, input real value);
     if (grid_declared[which][entry]) $fatal(1, "ldo: axis entry %0d of table %0d given twice", entry, which);
+    if (entry % 3 == 2 && value != $floor(value)) $fatal(1, "ldo: table %0d has a count of %0g points", which, value);
     grid_declared[which][entry] = 1'b1;
     case (entry % 3)
       0: grid_start[which][entry / 3] = value;
@@ -96,9 +98,73 @@ module ldo #(
     grid_filled[which] += 1;
   endtask
 
+  function automatic string scalar_name(input int index);
+    case (index)
+      0: return "format";
+      1: return "it1";
+      2: return "gm1";
+      3: return "vos1";
+      4: return "c1";
+      5: return "it2";
+      6: return "gmf2";
+      7: return "vos2";
+      8: return "c2";
+      9: return "pf2a";
+      10: return "pf2b";
+      11: return "it3";
+      12: return "gmf3";
+      13: return "vos3";
+      14: return "pf3a";
+      15: return "pf3b";
+      16: return "i3max";
+      17: return "cg_core";
+      18: return "c_fb_core";
+      19: return "cout";
+      20: return "n1_op";
+      21: return "n2_op";
+      22: return "gate_op";
+      23: return "fb_op";
+      24: return "vout_op";
+      25: return "r_upper";
+      26: return "r_lower";
+      27: return "c_bypass";
+      28: return "c_tap";
+      29: return "r_source";
+      30: return "r_drain";
+      31: return "r_cap";
+      32: return "c_wire";
+      33: return "c_gate_wire";
+      34: return "c_ref";
+      35: return "c_fb_ref";
+      36: return "p1a";
+      37: return "p1b";
+      default: return "?";
+    endcase
+  endfunction
+
+  // A line holds a name and a number, and nothing else. Whitespace is compared by its code,
+  // because Icarus reads "\r" in a string literal as a plain r.
+  function automatic bit name_and_number(input string line);
+    int words;
+    bit in_word, numeric;
+    byte c;
+    words = 0; in_word = 1'b0; numeric = 1'b1;
+    for (int i = 0; i < line.len(); i++) begin
+      c = line[i];
+      if (c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13) in_word = 1'b0;
+      else begin
+        if (!in_word) words += 1;
+        in_word = 1'b1;
+        if (words == 2 && !((c >= "0" && c <= "9") || c == "." || c == "-" || c == "+" || c == "e" || c == "E"))
+          numeric = 1'b0;
+      end
+    end
+    return words == 2 && numeric;
+  endfunction
+
   function automatic bit blank(input string line);
     for (int i = 0; i < line.len(); i++)
-      if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r") return line[i] == "#";
+      if (line[i] != 8'd32 && line[i] != 8'd9 && line[i] != 8'd10 && line[i] != 8'd13) return line[i] == "#";
     return 1'b1;
   endfunction
 
@@ -115,89 +181,92 @@ module ldo #(
       line = "";
       void'($fgets(line, fd));
       number += 1;
-      if (blank(line)) continue;
-      fields = $sscanf(line, "%s %g", key, value);
-      if (fields != 2) $fatal(1, "ldo: %0s line %0d is not a name and a number", path, number);
-      case (key)
-        "format":            scalar(0, value, format);
-        "it1":               scalar(1, value, it1);
-        "gm1":               scalar(2, value, gm1);
-        "vos1":              scalar(3, value, vos1);
-        "c1":                scalar(4, value, c1);
-        "it2":               scalar(5, value, it2);
-        "gmf2":              scalar(6, value, gmf2);
-        "vos2":              scalar(7, value, vos2);
-        "c2":                scalar(8, value, c2);
-        "pf2a":              scalar(9, value, pf2a);
-        "pf2b":              scalar(10, value, pf2b);
-        "it3":               scalar(11, value, it3);
-        "gmf3":              scalar(12, value, gmf3);
-        "vos3":              scalar(13, value, vos3);
-        "pf3a":              scalar(14, value, pf3a);
-        "pf3b":              scalar(15, value, pf3b);
-        "i3max":             scalar(16, value, i3max);
-        "cg_core":           scalar(17, value, cg_core);
-        "c_fb_core":         scalar(18, value, c_fb_core);
-        "cout":              scalar(19, value, cout);
-        "n1_op":             scalar(20, value, n1_op);
-        "n2_op":             scalar(21, value, n2_op);
-        "gate_op":           scalar(22, value, gate_op);
-        "fb_op":             scalar(23, value, fb_op);
-        "vout_op":           scalar(24, value, vout_op);
-        "r_upper":           scalar(25, value, r_upper);
-        "r_lower":           scalar(26, value, r_lower);
-        "c_bypass":          scalar(27, value, c_bypass);
-        "c_tap":             scalar(28, value, c_tap);
-        "r_source":          scalar(29, value, r_source);
-        "r_drain":           scalar(30, value, r_drain);
-        "r_cap":             scalar(31, value, r_cap);
-        "c_wire":            scalar(32, value, c_wire);
-        "c_gate_wire":       scalar(33, value, c_gate_wire);
-        "c_ref":             scalar(34, value, c_ref);
-        "c_fb_ref":          scalar(35, value, c_fb_ref);
-        "p1a":               scalar(36, value, p1a);
-        "p1b":               scalar(37, value, p1b);
-        "n1_load_start":     axis(0, N1_LOAD, value);
-        "n1_load_step":      axis(1, N1_LOAD, value);
-        "n1_load_count":     axis(2, N1_LOAD, value);
-        "n1_load":           point(N1_LOAD, value);
-        "stage2_start":      axis(0, STAGE2, value);
-        "stage2_step":       axis(1, STAGE2, value);
-        "stage2_count":      axis(2, STAGE2, value);
-        "stage2":            point(STAGE2, value);
-        "n2_load_start":     axis(0, N2_LOAD, value);
-        "n2_load_step":      axis(1, N2_LOAD, value);
-        "n2_load_count":     axis(2, N2_LOAD, value);
-        "n2_load":           point(N2_LOAD, value);
-        "pull_up_start":     axis(0, PULL_UP, value);
-        "pull_up_step":      axis(1, PULL_UP, value);
-        "pull_up_count":     axis(2, PULL_UP, value);
-        "pull_up":           point(PULL_UP, value);
-        "pass_cg_start":     axis(0, PASS_CG, value);
-        "pass_cg_step":      axis(1, PASS_CG, value);
-        "pass_cg_count":     axis(2, PASS_CG, value);
-        "pass_cg":           point(PASS_CG, value);
-        "pass_vsg_start":    grid_axis(PASS, 0, value);
-        "pass_vsg_step":     grid_axis(PASS, 1, value);
-        "pass_vsg_count":    grid_axis(PASS, 2, value);
-        "pass_vsd_start":    grid_axis(PASS, 3, value);
-        "pass_vsd_step":     grid_axis(PASS, 4, value);
-        "pass_vsd_count":    grid_axis(PASS, 5, value);
-        "pass":              grid_point(PASS, value);
-        "stage3_n2_start":   grid_axis(STAGE3, 0, value);
-        "stage3_n2_step":    grid_axis(STAGE3, 1, value);
-        "stage3_n2_count":   grid_axis(STAGE3, 2, value);
-        "stage3_gate_start": grid_axis(STAGE3, 3, value);
-        "stage3_gate_step":  grid_axis(STAGE3, 4, value);
-        "stage3_gate_count": grid_axis(STAGE3, 5, value);
-        "stage3":            grid_point(STAGE3, value);
-        default: $fatal(1, "ldo: %0s line %0d names no parameter", path, number);
-      endcase
+      if (!blank(line)) begin
+        fields = $sscanf(line, "%s %g", key, value);
+        if (fields != 2 || !name_and_number(line))
+          $fatal(1, "ldo: %0s line %0d is not a name and a number", path, number);
+        case (key)
+          "format":            scalar(0, key, value, format);
+          "it1":               scalar(1, key, value, it1);
+          "gm1":               scalar(2, key, value, gm1);
+          "vos1":              scalar(3, key, value, vos1);
+          "c1":                scalar(4, key, value, c1);
+          "it2":               scalar(5, key, value, it2);
+          "gmf2":              scalar(6, key, value, gmf2);
+          "vos2":              scalar(7, key, value, vos2);
+          "c2":                scalar(8, key, value, c2);
+          "pf2a":              scalar(9, key, value, pf2a);
+          "pf2b":              scalar(10, key, value, pf2b);
+          "it3":               scalar(11, key, value, it3);
+          "gmf3":              scalar(12, key, value, gmf3);
+          "vos3":              scalar(13, key, value, vos3);
+          "pf3a":              scalar(14, key, value, pf3a);
+          "pf3b":              scalar(15, key, value, pf3b);
+          "i3max":             scalar(16, key, value, i3max);
+          "cg_core":           scalar(17, key, value, cg_core);
+          "c_fb_core":         scalar(18, key, value, c_fb_core);
+          "cout":              scalar(19, key, value, cout);
+          "n1_op":             scalar(20, key, value, n1_op);
+          "n2_op":             scalar(21, key, value, n2_op);
+          "gate_op":           scalar(22, key, value, gate_op);
+          "fb_op":             scalar(23, key, value, fb_op);
+          "vout_op":           scalar(24, key, value, vout_op);
+          "r_upper":           scalar(25, key, value, r_upper);
+          "r_lower":           scalar(26, key, value, r_lower);
+          "c_bypass":          scalar(27, key, value, c_bypass);
+          "c_tap":             scalar(28, key, value, c_tap);
+          "r_source":          scalar(29, key, value, r_source);
+          "r_drain":           scalar(30, key, value, r_drain);
+          "r_cap":             scalar(31, key, value, r_cap);
+          "c_wire":            scalar(32, key, value, c_wire);
+          "c_gate_wire":       scalar(33, key, value, c_gate_wire);
+          "c_ref":             scalar(34, key, value, c_ref);
+          "c_fb_ref":          scalar(35, key, value, c_fb_ref);
+          "p1a":               scalar(36, key, value, p1a);
+          "p1b":               scalar(37, key, value, p1b);
+          "n1_load_start":     axis(0, N1_LOAD, value);
+          "n1_load_step":      axis(1, N1_LOAD, value);
+          "n1_load_count":     axis(2, N1_LOAD, value);
+          "n1_load":           point(N1_LOAD, value);
+          "stage2_start":      axis(0, STAGE2, value);
+          "stage2_step":       axis(1, STAGE2, value);
+          "stage2_count":      axis(2, STAGE2, value);
+          "stage2":            point(STAGE2, value);
+          "n2_load_start":     axis(0, N2_LOAD, value);
+          "n2_load_step":      axis(1, N2_LOAD, value);
+          "n2_load_count":     axis(2, N2_LOAD, value);
+          "n2_load":           point(N2_LOAD, value);
+          "pull_up_start":     axis(0, PULL_UP, value);
+          "pull_up_step":      axis(1, PULL_UP, value);
+          "pull_up_count":     axis(2, PULL_UP, value);
+          "pull_up":           point(PULL_UP, value);
+          "pass_cg_start":     axis(0, PASS_CG, value);
+          "pass_cg_step":      axis(1, PASS_CG, value);
+          "pass_cg_count":     axis(2, PASS_CG, value);
+          "pass_cg":           point(PASS_CG, value);
+          "pass_vsg_start":    grid_axis(PASS, 0, value);
+          "pass_vsg_step":     grid_axis(PASS, 1, value);
+          "pass_vsg_count":    grid_axis(PASS, 2, value);
+          "pass_vsd_start":    grid_axis(PASS, 3, value);
+          "pass_vsd_step":     grid_axis(PASS, 4, value);
+          "pass_vsd_count":    grid_axis(PASS, 5, value);
+          "pass":              grid_point(PASS, value);
+          "stage3_n2_start":   grid_axis(STAGE3, 0, value);
+          "stage3_n2_step":    grid_axis(STAGE3, 1, value);
+          "stage3_n2_count":   grid_axis(STAGE3, 2, value);
+          "stage3_gate_start": grid_axis(STAGE3, 3, value);
+          "stage3_gate_step":  grid_axis(STAGE3, 4, value);
+          "stage3_gate_count": grid_axis(STAGE3, 5, value);
+          "stage3":            grid_point(STAGE3, value);
+          default: $fatal(1, "ldo: %0s line %0d names no parameter", path, number);
+        endcase
+      end
     end
     $fclose(fd);
 
     // COMPLETENESS
-    if (scalar_seen != {SCALARS{1'b1}}) $fatal(1, "ldo: %0s lacks a parameter (seen %b)", path, scalar_seen);
+    for (int index = 0; index < SCALARS; index++)
+      if (!scalar_seen[index]) $fatal(1, "ldo: %0s lacks %0s", path, scalar_name(index));
     if (format != 1) $fatal(1, "ldo: %0s is of format %0g, not 1", path, format);
     for (int which = 0; which < CURVES; which++) begin
       if (!(curve_declared[0][which] && curve_declared[1][which] && curve_declared[2][which]))
@@ -215,8 +284,12 @@ module ldo #(
     end
     if (!(it1 > 0 && it2 > 0 && it3 > 0 && gm1 > 0 && gmf2 > 0 && gmf3 > 0 && i3max > 0))
       $fatal(1, "ldo: a tail, transconductance or ceiling in %0s is not positive", path);
-    if (!(c1 > 0 && c2 > 0 && cg_core > 0 && c_ref > 0 && cout > 0 && r_upper > 0 && r_lower > 0))
+    if (!(c1 > 0 && c2 > 0 && cg_core > 0 && c_ref > 0 && cout > 0 && r_upper > 0 && r_lower > 0
+          && c_bypass + c_tap + c_fb_core > 0))
       $fatal(1, "ldo: a capacitance or divider resistance in %0s is not positive", path);
+    if (c_wire < 0 || c_gate_wire < 0 || c_bypass < 0 || c_tap < 0 || c_fb_core < 0 || c_fb_ref < 0
+        || r_cap < 0 || r_source < 0 || r_drain < 0)
+      $fatal(1, "ldo: a wire load or coupling in %0s is negative", path);
   endtask
 
   // LOOKUP

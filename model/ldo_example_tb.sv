@@ -46,6 +46,10 @@ module ldo_example_tb;
     vref = 0.6;
     iload = LIGHT;
 
+    // The stimulus and the checks act half a nanosecond off the model's own steps, so that the
+    // simulator's order of events cannot change the result.
+    #0.5;
+
     // supply ramp, 10 us to 1.8 V, then 3 us to settle
     for (int i = 1; i <= 10000; i++) begin
       #1;

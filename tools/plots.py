@@ -200,12 +200,31 @@ def powerup():
                            "tt, over the first 20 us of the 60 us run.", stop=20e-6)
 
 
+def model():
+    bench, corner = "model", "tt"
+    check_extracted(bench)
+    figure, axes = new_figure()
+    time, vout = transient(bench, corner, "loadstep.txt", "v(vout)")
+    axes.plot(time * 1e6, vout, label="transistors", linewidth=1)
+    time, vout = transient(bench, corner, "model_step.txt", "vout")
+    axes.plot(time * 1e6, vout, label="model", linewidth=1, linestyle="--")
+    axes.set_title("VOUT, model and transistors, load step 0.1 to 5 mA and back, tt", fontsize=9)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    run = command(bench, (corner,))
+    save(figure, "model.png", run)
+    return caption("model.png", "VOUT of the real-number model (parameters from the same run's block simulations) "
+                   "and of the transistors, through the same load step at tt.", run)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     lines = ["# Datasheet plots", "",
              "Made by make plots from fresh runs of the configuration tools/plots.toml.", ""]
     try:
-        for draw in (loadstep, loop, psrr, dropout, brownout, powerup):
+        for draw in (loadstep, loop, psrr, dropout, brownout, powerup, model):
             lines.append(draw())
     except (PlotError, measure.MeasureError) as error:
         sys.exit(f"plots: {error}")
