@@ -35,8 +35,8 @@ The plan was reviewed before any sizing by reviewers who had only the specificat
    * - 5
      - ff3 is fully steered inside the 200 mV window, so the step is large-signal and a linear model cannot agree within 20%.
      - serious
-     - ff3 runs in moderate inversion and reaches 57 to 65% of its full 40 uA swing at 100 mV on fb. Stage 3, through ff2 and the main path, carries the rest of the gate travel. The model is to include the ff3 tanh and the stage 3 sink limit.
-     - ``make ff3-sweep`` (fb swept 150 mV either side of vref at each corner); loadstep at ss_cold; the model row, still pending.
+     - ff3 runs in moderate inversion and reaches 57 to 65% of its full 40 uA swing at 100 mV on fb. Stage 3, through ff2 and the main path, carries the rest of the gate travel. The model carries every pair as a tanh with its tail limit, fitted to a 0.3 V sweep of fb either side of vref, and stage 3 as a table clipped at its measured ceiling.
+     - ``make ff3-sweep`` (fb swept 150 mV either side of vref at each corner); loadstep at ss_cold; the model bench and its agreement row at every corner (1.5 to 9.4% in the sign-off run at c8b3e16).
    * - 6
      - At ss_cold the source behind 0.1 Ohm settles at 1.61988 V and never crosses 1.62 V, so startup_us cannot be measured.
      - serious

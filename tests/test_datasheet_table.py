@@ -21,11 +21,21 @@ def test_typical_worst_in_either_order(order):
     points = [("a", order[0]), ("b", order[1])]
     assert datasheet_table.worst_typical({"max": 5}, points) == 3.0
     assert datasheet_table.worst_typical({"min": 0}, points) == 1.0
-    assert datasheet_table.worst_typical({"min": 0, "max": 5}, points) is None
+    # nearer the upper end of 0 to 3.5 than the lower
+    assert datasheet_table.worst_typical({"min": 0, "max": 3.5}, points) == 3.0
+    assert datasheet_table.worst_typical({"min": 0.5, "max": 5}, points) == 1.0
 
 
 def test_band_row_with_one_point():
     assert datasheet_table.worst_typical({"min": 1.1, "max": 1.3}, [("tt", 1.2)]) == 1.2
+
+
+def test_typical_falls_back_to_the_tt_corner():
+    full = {"quiescent": [("tt", 153.8)], "mismatch_yield": [("ss_cold, mean of 100 samples", 1.0)]}
+    assert datasheet_table.typical_points("quiescent", {}, full) == [("tt", 153.8)]
+    assert datasheet_table.typical_points("mismatch_yield", {}, full) is None
+    assert datasheet_table.typical_points("quiescent", {"quiescent": [("tt temp=27.0 vdd=1.8", 150.0)]}, full) == \
+        [("tt temp=27.0 vdd=1.8", 150.0)]
 
 
 def test_least_and_greatest_over_runs(tmp_path):

@@ -62,13 +62,24 @@ def limit(spec):
 
 
 def worst_typical(spec, points):
-    """The typical point's own value, or its worst where a row has several (three loads)."""
+    """The typical point's own value, or its worst where a row has several (three loads): the lowest
+    against a minimum, the highest against a maximum, and the nearest to either end of a band."""
     numbers = [value for _, value in points]
     if "min" in spec and "max" not in spec:
         return min(numbers)
     if "max" in spec and "min" not in spec:
         return max(numbers)
-    return numbers[0] if len(numbers) == 1 else None
+    centre, half = (spec["min"] + spec["max"]) / 2, (spec["max"] - spec["min"]) / 2
+    return max(numbers, key=lambda value: abs(value - centre) / half)
+
+
+def typical_points(name, typical, full):
+    """The typical run's points, or else the sign-off run's points at tt, whose own supply and
+    temperature are the typical ones where a row has no sweep."""
+    if name in typical:
+        return typical[name]
+    at_tt = [(where, value) for where, value in full.get(name, []) if where == "tt"]
+    return at_tt or None
 
 
 def table(full_paths, typical_path):
@@ -85,10 +96,11 @@ def table(full_paths, typical_path):
             missing.append(name)
             continue
         numbers = [value for _, value in full[name]]
-        typ = worst_typical(spec, typical[name]) if name in typical else None
-        typ_text = f"{typ:.4g}" if typ is not None else "n/a"
+        points = typical_points(name, typical, full)
+        typ = worst_typical(spec, points) if points else None
+        typ_text = f"{typ:.5g}" if typ is not None else "n/a"
         stretch = " (stretch)" if spec.get("stretch") else ""
-        lines.append(f"| {spec.get('about', name)}{stretch} | {min(numbers):.4g} | {typ_text} | {max(numbers):.4g} "
+        lines.append(f"| {spec.get('about', name)}{stretch} | {min(numbers):.5g} | {typ_text} | {max(numbers):.5g} "
                      f"| {spec.get('unit', '')} | {limit(spec)} | {source(spec['figure'])} |")
     return lines, missing
 

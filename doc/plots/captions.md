@@ -8,3 +8,4 @@ Made by make plots from fresh runs of the configuration tools/plots.toml.
 - dropout.png: VOUT against VIN as the supply is swept down from 1.8 to 1.2 V at 5 mA, tt (27 C) and ss_cold (-40 C), with the dropout (VOUT 2% low) in the legend. Run: `signoff sim tools/plots.toml plot_dropout --corner tt,ss_cold`, with ldo_core as its extracted layout (capacitance only), ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads.
 - brownout.png: VIN and VOUT as the supply dips from 1.8 to 1.25 V for 10 us and comes back, 5 mA load, tt. Run: `signoff sim tools/plots.toml plot_brownout --corner tt`, with ldo_core as its extracted layout (capacitance only), ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads.
 - powerup.png: VIN and VOUT as the supply ramps from 0 to 1.8 V in 10 us, 1 mA load, tt, over the first 20 us of the 60 us run. Run: `signoff sim tools/plots.toml plot_powerup --corner tt`, with ldo_core as its extracted layout (capacitance only), ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads.
+- model.png: VOUT of the real-number model (parameters from the same run's block simulations) and of the transistors, through the same load step at tt. Run: `signoff sim tools/plots.toml model --corner tt`, with ldo_core as its extracted layout (capacitance only), ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads.

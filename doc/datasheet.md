@@ -1,0 +1,177 @@
+# gatefeed_ldo datasheet
+
+gatefeed_ldo is a capacitor-less low-dropout regulator on SKY130 that supplies 1.2 V at up to 5 mA to one clock-gated core domain. It needs no off-chip capacitor. The output carries 300 pF of on-chip MIM (cap_mim_m3_1), and the regulator is built to hold its output within 200 mV when the domain ungates and its load steps from 0.1 to 5 mA in 100 ns.
+
+The error amplifier has three stages and no compensation capacitor. A PMOS-input first stage gives the DC gain, and two common-source stages follow it. The feed-forward transconductor ff2 injects into the second stage's output, and ff3, folded through current mirrors, drives the pass-device gate directly. ff3 sets the crossover and the main path takes over below it. The gate is loaded by a resistor and a replica of the pass device, whose drain a cascode gated by the reference holds near the pass device's own VSD. The pass device is a 640 um pfet_01v8 array, and the feedback divider is res_high_po with a MIM bypass. Every figure is untrimmed.
+
+## Block diagram and pins
+
+```
+            VIN ──────────────┬───────────────────────┬───────────┐
+                              │                       │           │
+   VREF 0.6 V ──┐     ┌───────┴──────┐   gate   ┌─────┴─────┐     │
+                ├────►│ ldo_erramp   ├─────────►│ ldo_pass  │     │
+   fb ──────────┘     │ st1→st2→st3  │          └─────┬─────┘     │
+    ▲                 │ ff2→n2 ff3→gate            VOUT ├──► load  │
+    │                 └──────▲───────┘                │           │
+    │                  pbias │ nbias           ┌──────┴─────┐ ┌───┴──────┐
+    │                 ┌──────┴───────┐         │ ldo_divider│ │ ldo_cout │
+    │                 │ ldo_bias     │         └──────┬─────┘ │ 300 pF   │
+    │                 └──────────────┘                │       └────┬─────┘
+    └─────────────────────────────────────────────── fb           VSS
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| vin | supply | 1.62 to 1.98 V; feeds the pass device through its source line and the core directly |
+| vss | ground | |
+| vref | input | 0.6 V reference from outside the IP; it draws no DC current and loads the reference with about 0.13 pF |
+| vout | output | 1.2 V, 0.1 to 5 mA; the 300 pF capacitor is inside the IP |
+
+ldo_bias and ldo_erramp form ldo_core, which is drawn (21,390 um2, picture below). ldo_pass, ldo_divider and ldo_cout are schematics in this release, with estimated wire loads of 0.5 Ohm on the pass source, 0.1 Ohm on its drain, 1 Ohm and 2 pF between VOUT and the capacitor array, and 100 fF on the gate.
+
+## Operating range
+
+| Quantity | Min | Max | Unit |
+|---|---|---|---|
+| VIN | 1.62 | 1.98 | V |
+| Junction temperature | -40 | 85 | C |
+| Load current | 0.1 | 5 | mA |
+| Load step edge | 100 | | ns |
+
+VREF is 0.6 V. The benches drive VIN through 0.1 Ohm and VREF through 10 kOhm, and the figures below hold for those sources.
+
+## Electrical characteristics
+
+Min and max are the least and greatest values over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly) and ff_res_high (ff, 1.62 V, 85 C, high-sheet poly), with each row's own sweep of supply (1.62 and 1.98 V) and temperature (-40 and 85 C). They come from the whole sign-off run of both configurations (`.ci/run` on a fresh clone at commit c8b3e16). Typ is tt at 1.8 V and 27 C, from the typical runs of `make datasheet-table` at the same commit, and where a row holds several loads it is the worst of them. A row that the sign-off runs at tt alone takes its typical value from the sign-off run. The mismatch row has no typical value, because it runs at ss_cold only.
+
+"Extracted core" means ldo_core simulated as its extracted layout (capacitance only) with ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads. The stretch row is printed and gates nothing.
+
+| Row | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| VOUT after power-up, 1 mA load, typical | 1.1997 | 1.1997 | 1.1997 | V | 1.164 to 1.236 | extracted core |
+| VOUT after power-up, 1 mA load | 1.1995 | 1.1997 | 1.1999 | V | 1.164 to 1.236 | extracted core |
+| Start-up, VIN at 1.62 V to VOUT within 3% | 0 | 0.24806 | 1.4821 | us | at most 20 | extracted core |
+| VOUT error from 1.2 V, 0.1 to 5 mA, load and line | 0.048489 | 0.067541 | 0.142 | % | at most 3 | extracted core |
+| Dropout at 5 mA, VOUT 2% below its value at 1.8 V | 55.465 | 70.11 | 109.39 | mV | at most 200 | extracted core |
+| Quiescent current, no load | 153.78 | 153.78 | 153.78 | uA | at most 250 | extracted core |
+| Undershoot, 0.1 to 5 mA in 100 ns | 99.584 | 130.49 | 179.55 | mV | at most 200 | extracted core |
+| Overshoot, 5 to 0.1 mA in 100 ns | 114.86 | 141.24 | 183.6 | mV | at most 200 | extracted core |
+| Settling to 12 mV of final, either step | 0.64551 | 0.9156 | 1.3697 | us | at most 2 | extracted core |
+| Undershoot, stretch goal (stretch) | 99.584 | 130.49 | 179.55 | mV | at most 120 | extracted core |
+| Loop phase margin, broken at the divider tap | 50.962 | 59.93 | 78.699 | deg | at least 45 | extracted core |
+| Lowest loop phase below crossover | -153.23 | -146.3 | -101.3 | deg | at least -180 | extracted core |
+| PSRR at 10 kHz, 5 mA | 43.372 | 58.91 | 66.184 | dB | at least 40 | extracted core |
+| Share of samples meeting the 3% and 45 degree rows | 1 | n/a | 1 |  | at least 0.97 | extracted core |
+| Model undershoot against the transistors | 1.5039 | 3.7572 | 9.4223 | % | at most 20 | model against extracted core |
+| VOUT after a 10 ms supply ramp from the zero-current state, 1 mA load | 1.1995 | 1.1997 | 1.1999 | V | 1.164 to 1.236 | extracted core |
+| VOUT peak above its value before a dip of the supply to 1.25 V, 5 mA | 45.209 | 150.85 | 192.29 | mV | at most 200 | extracted core |
+| Settling to 12 mV of final after the supply is back | 0.015905 | 0.17123 | 1.4669 | us | at most 2 | extracted core |
+| Bias unit current after a 10 ms supply ramp from the zero state | 0.71719 | 1.0118 | 1.3798 | uA | 0.7 to 1.4 | schematic (ldo_bias alone) |
+| Model undershoot, 0.1 to 5 mA in 100 ns, with parameters from this corner's block simulations | 115.41 | 125.59 | 166.12 | mV | at most 200 | model, parameters from the extracted core |
+| Current ldo_core sinks from gate, 0.2 V below vin, with fb 50 mV under vref | 165.2 | 238.09 | 318.61 | uA | at least 120 | extracted (ldo_core alone) |
+
+The same runs give these figures, which have no limit:
+
+| Figure | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| VOUT peak during the 10 us supply ramp to VIN, 1 mA load | 1.410 | 1.477 | 1.507 | V | extracted core, powerup bench |
+| Transistor undershoot beside the model's, one per corner | 117.2 | 130.5 | 179.5 | mV | extracted core, model bench |
+| ldo_core area | | 21,390 | | um2 | layout |
+
+The planted faults of the sign-off are caught in the same run. A dead start-up device fails the slow-ramp row (VOUT 30 nV at ss_cold). The ff2 tail written with 2 units for 12 takes the model's undershoot to 201.9 to 295.3 mV, over its 200 mV row at every corner. In signoff/ldo_core.toml, the vref-side half of the input pair wired to fb fails LVS.
+
+## Output accuracy
+
+There is no trim. The budget below adds the worst systematic terms of the accuracy bench at every corner and sweep point to three sigma of the 100-sample mismatch run at ss_cold (1.62 V, -40 C), with the two random terms taken together as a root sum of squares. The amplifier offset is fb minus vref in each sample, and the divider ratio is fb over VOUT, each referred to VOUT. It was made by `make error-budget` at commit c8b3e16, on the extracted core.
+
+| Term | mV | % of 1.2 V |
+|---|---|---|
+| Systematic offset (tt, 1 mA, centre of supply and temperature) | 0.37 | 0.031 |
+| Process, corner centres about typical (1 mA) | 0.12 | 0.010 |
+| Load regulation, 0.1 to 5 mA (worst point) | 1.51 | 0.126 |
+| Line regulation, 1.62 to 1.98 V (worst point) | 0.77 | 0.064 |
+| Temperature, -40 to 85 C (worst point) | 0.71 | 0.059 |
+| Amplifier offset, 3 sigma (mismatch samples) | 14.36 | 1.197 |
+| Divider ratio mismatch, 3 sigma (mismatch samples) | 5.77 | 0.481 |
+| Random terms together (root sum of squares) | 15.48 | 1.290 |
+| Sum, random terms taken together | 18.96 | 1.580 |
+| Limit | 36.0 | 3.0 |
+
+The sum is 1.58% against the 3% of the specification, and the mismatch dominates it. The worst VOUT error without mismatch is 1.70 mV (0.142%) over the 16 corner and sweep points, and the worst of the 100 mismatch samples is 16.15 mV (1.346%). Load regulation is the largest systematic term (1.51 mV from 0.1 to 5 mA).
+
+## Curves
+
+Each plot was made by `make plots` at commit c8b3e16 from fresh runs of tools/plots.toml, with ldo_core as its extracted layout. doc/plots/captions.md names each run.
+
+![Load step at tt, ss_cold and ff_hot](plots/loadstep.png)
+
+VOUT through the 0.1 to 5 mA load step and back (100 ns edges) at tt, ss_cold and ff_hot, each at its own supply and temperature (`signoff sim tools/plots.toml plot_loadstep`).
+
+![Loop gain and phase](plots/loop.png)
+
+Loop gain and phase at the divider tap by Tian's method at 0.1, 1 and 5 mA, tt (`signoff sim tools/plots.toml plot_loop`).
+
+![PSRR](plots/psrr.png)
+
+PSRR from 100 Hz to 10 MHz at 5 mA, tt (`signoff sim tools/plots.toml plot_psrr`).
+
+![Dropout](plots/dropout.png)
+
+VOUT against VIN at 5 mA, tt and ss_cold (`signoff sim tools/plots.toml plot_dropout`).
+
+![Brown-out](plots/brownout.png)
+
+VIN dips from 1.8 to 1.25 V for 10 us at 5 mA, tt (`signoff sim tools/plots.toml plot_brownout`).
+
+![Power-up](plots/powerup.png)
+
+VIN ramps from 0 to 1.8 V in 10 us at 1 mA, tt (`signoff sim tools/plots.toml plot_powerup`).
+
+![Model and transistors](plots/model.png)
+
+The model and the transistors through the same load step at tt, the model's parameters from the same run's block simulations (`signoff sim tools/plots.toml model`).
+
+## Real-number model
+
+model/ldo.sv is a real-number SystemVerilog model of the whole regulator for top-level simulations. It has real ports vin, vref (the reference's open-circuit voltage) and iload (in A) in, and vout out. A top-level user needs only the .sv file and one parameter file. The typical file is model/ldo_params_tt.txt. The model runs in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing`), and model/ldo_example_tb.sv shows its use:
+
+```
+iverilog -g2012 -o build/example model/ldo.sv model/ldo_example_tb.sv && vvp -n build/example
+```
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| PARAMS | "ldo_params.txt" | parameter file, overridden by the plusarg +ldo_params=FILE |
+| STEP_NS | 0.1 | fixed integration step in ns |
+| REF_OHMS | 10e3 | source resistance of the reference, as in the benches |
+
+Inside, the loop as built is integrated at a fixed step:
+
+- Stage 1 is a tanh pair with its tail (slew) limit, in two equal halves each behind its own pole, integrating into n1 against the n1 load curve. The load curve holds the n1 floor.
+- Stage 2 is a curve of the current into n2 against n1. ff2 is a tanh pair with its tail limit, in two halves behind their poles, into n2 against the n2 load curve (the XMd2 diode).
+- ff3 is a tanh pair with its tail limit, in two halves behind their poles, into gate. Stage 3 is a two-way table of its sink over n2 and gate, clipped at its measured ceiling. The gate is pulled up by the curve of XR3, the cascoded replica and the pair outputs over VSG, and carries the core's, the wire's and the pass device's gate capacitance.
+- The pass current is a two-way table over VSG and VSD, with the drops of the source and drain lines.
+- The output node holds the 300 pF capacitor behind 1 Ohm with its 2 pF wire, the divider with its bypass, and the load.
+- The reference pin sits behind REF_OHMS and is kicked by fb through the input pairs.
+
+Every parameter comes from block simulations of the extracted ldo_core and the schematic ldo_pass, ldo_divider and ldo_cout at one corner, made by model/characterise.py. It holds n1, n2 and gate with sources and sweeps fb, n1, n2 and gate for the curves, reads capacitances and the pairs' poles from AC runs, and sweeps the pass device over VSG and VSD. The operating point of the whole regulator at 0.1 mA gives the model's starting point. The model starts there when the supply is up at its first step, and discharged otherwise.
+
+The sign-off runs this characterisation at every corner as the command bench `model`. It writes the parameter file into the run folder, runs the model through the 0.1 to 5 mA step with 100 ns edges, runs the transistors through the same step, and prints both undershoots and their difference. `make model-params` rewrites the typical file. A file for another corner is ldo_params.txt in the model bench's run folder of that corner (`signoff sim signoff/ldo.toml model --corner ss_cold`).
+
+The model leaves out reverse conduction of the pass device (VOUT above VIN), the bias and amplifier at supplies far below 1.62 V (they keep their currents at the characterised supply), noise, and the drain-gate charge of the stage 1 pair. It is 4 to 13 mV light on the undershoot at the fast corners (see the note on the model's stage 1 lag).
+
+| Corner | Model undershoot (mV) | Transistor undershoot (mV) | Difference (%) |
+|---|---|---|---|
+| tt | 125.6 | 130.5 | 3.76 |
+| ss_cold | 115.4 | 117.2 | 1.50 |
+| ff_hot | 123.1 | 135.9 | 9.42 |
+| ff_res_high | 166.1 | 179.5 | 7.48 |
+
+The table above is from the model bench in the sign-off run at commit c8b3e16, each corner at its own supply and temperature. The specification allows 20%.
+
+## Layout
+
+![ldo_core layout](ldo_core_layout.png)
+
+ldo_core is drawn in Magic from the kit's device generators by layout/ldo_core.tcl (`make layout`). It is 21,390 um2, clean in Magic's full DRC rules and in the kit's KLayout deck, and LVS-matched (48 devices, 5 ports) in the sign-off run at commit c8b3e16. The stage 1 input pair and its load are common-centroid (ABBA with dummies), and the ff3 pair and its mirrors are interdigitated. The pass array, divider and capacitor are not drawn in this release.
