@@ -72,6 +72,14 @@ def new_figure(rows=1):
     return figure, axes
 
 
+def labelled(axes, title, xlabel, ylabel):
+    axes.set_title(title, fontsize=9)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+
+
 def save(figure, name, run):
     figure.text(0.01, 0.01, f"{run}, extracted ldo_core", fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -94,11 +102,7 @@ def loadstep():
     for corner in corners:
         time, vout = transient(bench, corner, "loadstep.txt", "v(vout)")
         axes.plot(time * 1e6, vout, label=corner, linewidth=1)
-    axes.set_title("VOUT, load step 0.1 to 5 mA at 2 us and back at 7 us, 100 ns edges", fontsize=9)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VOUT (V)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    labelled(axes, "VOUT, load step 0.1 to 5 mA at 2 us and back at 7 us, 100 ns edges", "time (us)", "VOUT (V)")
     run = command(bench, corners)
     save(figure, "loadstep.png", run)
     return caption("loadstep.png", "VOUT during the 0.1 to 5 mA load step and back (100 ns edges) at tt, "
@@ -157,11 +161,7 @@ def dropout():
         sweep, vin, vout = waveform(bench, corner, "dropout.txt", "v-sweep", "v(vin)", "v(vout)")
         label = f"{corner}, dropout {measure.dropout_mv(sweep, vin, vout):.0f} mV"
         axes.plot(vin, vout, label=label, linewidth=1)
-    axes.set_title("VOUT against VIN, 5 mA load", fontsize=9)
-    axes.set_xlabel("VIN (V)")
-    axes.set_ylabel("VOUT (V)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    labelled(axes, "VOUT against VIN, 5 mA load", "VIN (V)", "VOUT (V)")
     run = command(bench, corners)
     save(figure, "dropout.png", run)
     return caption("dropout.png", "VOUT against VIN as the supply is swept down from 1.8 to 1.2 V at 5 mA, "
@@ -208,11 +208,7 @@ def model():
     axes.plot(time * 1e6, vout, label="transistors", linewidth=1)
     time, vout = transient(bench, corner, "model_step.txt", "vout")
     axes.plot(time * 1e6, vout, label="model", linewidth=1, linestyle="--")
-    axes.set_title("VOUT, model and transistors, load step 0.1 to 5 mA and back, tt", fontsize=9)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VOUT (V)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    labelled(axes, "VOUT, model and transistors, load step 0.1 to 5 mA and back, tt", "time (us)", "VOUT (V)")
     run = command(bench, (corner,))
     save(figure, "model.png", run)
     return caption("model.png", "VOUT of the real-number model (parameters from the same run's block simulations) "
