@@ -22,7 +22,9 @@ module ldo #(
   localparam int PASS = 0, STAGE3 = 1;
   localparam int SCALARS = 38;
 
-  real curve_value[CURVES * POINTS];
+  // Curves and two-way tables share one store, the tables after the curves.
+  localparam int GRID_BASE = CURVES * POINTS;
+  real table_value[CURVES * POINTS + GRIDS * GRID_POINTS];
   real curve_start[CURVES];
   real curve_step[CURVES];
   int  curve_count[CURVES];
@@ -30,7 +32,6 @@ module ldo #(
   bit  [CURVES-1:0] curve_declared[3];
 
   // Two-way tables (pass current over VSG and VSD, stage 3 sink over n2 and gate), first axis fastest.
-  real grid_value[GRIDS * GRID_POINTS];
   real grid_start[GRIDS][2];
   real grid_step[GRIDS][2];
   int  grid_count[GRIDS][2];
@@ -77,7 +78,7 @@ module ldo #(
 
   task automatic point(input int which, input real value);
     if (curve_filled[which] >= POINTS) $fatal(1, "ldo: curve %0d has over %0d points", which, POINTS);
-    curve_value[which * POINTS + curve_filled[which]] = value;
+    table_value[which * POINTS + curve_filled[which]] = value;
     curve_filled[which] += 1;
   endtask
 
@@ -94,7 +95,7 @@ module ldo #(
 
   task automatic grid_point(input int which, input real value);
     if (grid_filled[which] >= GRID_POINTS) $fatal(1, "ldo: table %0d has over %0d points", which, GRID_POINTS);
-    grid_value[which * GRID_POINTS + grid_filled[which]] = value;
+    table_value[GRID_BASE + which * GRID_POINTS + grid_filled[which]] = value;
     grid_filled[which] += 1;
   endtask
 
@@ -293,15 +294,20 @@ module ldo #(
   endtask
 
   // LOOKUP
-  function automatic real at(input int which, input real x);
+  function automatic real interpolate(input int base, input real start, input real step, input int count,
+                                      input real x);
     real position, fraction;
     int index;
-    position = (x - curve_start[which]) / curve_step[which];
-    if (position <= 0) return curve_value[which * POINTS];
-    if (position >= curve_count[which] - 1) return curve_value[which * POINTS + curve_count[which] - 1];
+    position = (x - start) / step;
+    if (position <= 0) return table_value[base];
+    if (position >= count - 1) return table_value[base + count - 1];
     index = int'($floor(position));
     fraction = position - index;
-    return curve_value[which * POINTS + index] * (1 - fraction) + curve_value[which * POINTS + index + 1] * fraction;
+    return table_value[base + index] * (1 - fraction) + table_value[base + index + 1] * fraction;
+  endfunction
+
+  function automatic real at(input int which, input real x);
+    return interpolate(which * POINTS, curve_start[which], curve_step[which], curve_count[which], x);
   endfunction
 
   function automatic real slope(input int which, input real x);
@@ -311,16 +317,8 @@ module ldo #(
   endfunction
 
   function automatic real grid_row(input int which, input int row, input real x);
-    real position, fraction;
-    int base, count, index;
-    base = which * GRID_POINTS + row * grid_count[which][0];
-    count = grid_count[which][0];
-    position = (x - grid_start[which][0]) / grid_step[which][0];
-    if (position <= 0) return grid_value[base];
-    if (position >= count - 1) return grid_value[base + count - 1];
-    index = int'($floor(position));
-    fraction = position - index;
-    return grid_value[base + index] * (1 - fraction) + grid_value[base + index + 1] * fraction;
+    return interpolate(GRID_BASE + which * GRID_POINTS + row * grid_count[which][0], grid_start[which][0],
+                       grid_step[which][0], grid_count[which][0], x);
   endfunction
 
   function automatic real grid(input int which, input real x, input real y);
@@ -375,27 +373,30 @@ module ldo #(
 
   // ONE STEP
   task automatic advance();
-    real error, vsg, source, drain, current, conductance, capacitance, dvcap, dfb;
+    real error, pair, vsg, source, drain, current, conductance, capacitance, dvcap, dfb;
 
     error = fb - vr;
 
     // stage 1 into n1, an integrator with its slew limit
-    st1a += (0.5 * stage1(error) - st1a) * lag1a;
-    st1b += (0.5 * stage1(error) - st1b) * lag1b;
+    pair = stage1(error);
+    st1a += (0.5 * pair - st1a) * lag1a;
+    st1b += (0.5 * pair - st1b) * lag1b;
     current = st1a + st1b + at(N1_LOAD, n1);
     conductance = clip(-slope(N1_LOAD, n1), 0.0, 1.0);
     n1 = clip(n1 + dt * current / (c1 + dt * conductance), 0.0, vin);
 
     // stage 2 and ff2 into n2
-    ff2a += (0.5 * ff2(error) - ff2a) * lag2a;
-    ff2b += (0.5 * ff2(error) - ff2b) * lag2b;
+    pair = ff2(error);
+    ff2a += (0.5 * pair - ff2a) * lag2a;
+    ff2b += (0.5 * pair - ff2b) * lag2b;
     current = at(N2_LOAD, n2) + at(STAGE2, n1) + ff2a + ff2b;
     conductance = clip(-slope(N2_LOAD, n2), 0.0, 1.0);
     n2 = clip(n2 + dt * current / (c2 + dt * conductance), 0.0, vin);
 
     // gate: pull-up, ff3, and stage 3 up to its ceiling
-    ff3a += (0.5 * ff3(error) - ff3a) * lag3a;
-    ff3b += (0.5 * ff3(error) - ff3b) * lag3b;
+    pair = ff3(error);
+    ff3a += (0.5 * pair - ff3a) * lag3a;
+    ff3b += (0.5 * pair - ff3b) * lag3b;
     vsg = vin - gate;
     current = at(PULL_UP, vsg) + ff3a + ff3b - clip(grid(STAGE3, n2, gate), 0.0, i3max);
     conductance = clip(slope(PULL_UP, vsg), 0.0, 1.0);
