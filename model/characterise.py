@@ -109,7 +109,7 @@ set wr_vecnames
 def operating_point(corner):
     """The whole regulator at its light load, as the load-step bench starts."""
     core = "x1.xloop.xcore"
-    nets = {"n1": corner.inner("x1.xloop.xcore", "n1"), "n2": corner.inner(core, "n2"),
+    nets = {"n1": corner.inner(core, "n1"), "n2": corner.inner(core, "n2"),
             "gate": "x1.xloop.gate", "fb": "x1.fb", "vout": "vout"}
     lines = [f"let {name}_op = v({net})\necho \"{name}_op = $&{name}_op\"" for name, net in nets.items()]
     text = corner.run("model_op", f"""
@@ -143,19 +143,19 @@ X1 vin 0 vref fb gate ldo_core
 def core_curves(corner, op):
     """DC curves of the core with n1, n2 and gate held: each source's current is what the core
     pushes into that node."""
-    vdd = corner.vdd
     low, high = op["fb"] - ERROR_SPAN, op["fb"] + ERROR_SPAN
+    top = sweep_end(corner.vdd, NODE_STEP)
     control = f"""
 dc Vfb {low:.6f} {high:.6f} {ERROR_STEP}
 wrdata core_error.txt i(Vn1) i(Vn2) i(Vg)
-dc Vn1 0 {sweep_end(vdd, NODE_STEP)} {NODE_STEP}
+dc Vn1 0 {top} {NODE_STEP}
 wrdata core_n1.txt i(Vn1) i(Vn2)
-dc Vn2 0 {sweep_end(vdd, NODE_STEP)} {NODE_STEP}
+dc Vn2 0 {top} {NODE_STEP}
 wrdata core_n2.txt i(Vn2) i(Vg)
-dc Vn2 0 {sweep_end(vdd, NODE_STEP)} {NODE_STEP} Vg 0 {sweep_end(vdd, GATE_STEP)} {GATE_STEP}
+dc Vn2 0 {top} {NODE_STEP} Vg 0 {sweep_end(corner.vdd, GATE_STEP)} {GATE_STEP}
 wrdata core_stage3.txt i(Vg)
 alter Vn2 dc = 0
-dc Vg 0 {sweep_end(vdd, NODE_STEP)} {NODE_STEP}
+dc Vg 0 {top} {NODE_STEP}
 wrdata core_gate.txt i(Vg)"""
     corner.run("model_core_dc", core_deck(corner, op, control))
     return {name: corner.table(f"core_{name}.txt") for name in ("error", "n1", "n2", "stage3", "gate")}
@@ -184,9 +184,10 @@ def core_ac(corner, op):
 # PASS DEVICE, DIVIDER AND CAPACITOR
 
 def pass_device(corner, op):
+    """Pass current over (VSG, VSD), one row a VSD, and gate capacitance over VSG, with both axes."""
     vdd = corner.vdd
     vsd_op = vdd - op["vout"]
-    gates = axis_to(vdd, PASS_VSG_STEP)
+    gates, drains = axis_to(vdd, PASS_VSG_STEP), axis_to(vdd, PASS_VSD_STEP)
     ac_runs = "\n".join(f"alter Vsg dc = {vsg:.4f}\nac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}\n"
                         f"let cg = -imag(i(Vsg))/(2*pi*{CAP_FREQUENCY})\necho \"cg_{index} = $&cg\""
                         for index, vsg in enumerate(gates[::10]))
@@ -195,17 +196,15 @@ Vs vs 0 {{vdd}}
 Vsg vs g 0 ac 1
 Vsd vs d {vsd_op:.6f}
 Xp vs g d ldo_pass
-{CONTROL.format(f"dc Vsg 0 {gates[-1]:.6f} {PASS_VSG_STEP} Vsd 0 {sweep_end(vdd, PASS_VSD_STEP):.6f} "
+{CONTROL.format(f"dc Vsg 0 {gates[-1]:.6f} {PASS_VSG_STEP} Vsd 0 {drains[-1]:.6f} "
                 f"{PASS_VSD_STEP}" + chr(10)
                 + "wrdata pass_dc.txt i(Vsd)" + chr(10) + ac_runs)}""")
     current = -corner.table("pass_dc.txt")["i(vsd)"]
-    count = len(gates)
-    if len(current) % count:
-        raise CharacteriseError("pass-device sweep is not whole rows of the gate sweep")
-    table = current.reshape(-1, count)
+    if len(current) != len(gates) * len(drains):
+        raise CharacteriseError(f"pass-device sweep has {len(current)} points, not {len(drains)} by {len(gates)}")
     coarse = gates[::10]
     cg = np.array([corner.echoed(text, f"cg_{index}") for index in range(len(coarse))])
-    return table, np.interp(gates, coarse, cg)
+    return gates, drains, current.reshape(len(drains), len(gates)), np.interp(gates, coarse, cg)
 
 
 def divider(corner):
@@ -374,12 +373,11 @@ def parameters(corner):
     stage2 = curve(n1_sweep["v-sweep"], stage2_current)
     n2_load = curve(n2_sweep["v-sweep"], n2_sweep["i(vn2)"] - tanh_part(ff2, -1, error_op))
     # stage 3 sink over n2 and gate, against n2 = 0 at each gate voltage
-    n2_axis = n2_sweep["v-sweep"]
+    n2_axis, gate_axis = n2_sweep["v-sweep"], axis_to(vdd, GATE_STEP)
     sink = curves["stage3"]["i(vg)"]
-    if len(sink) % len(n2_axis):
-        raise CharacteriseError("stage 3 sweep is not whole rows of the n2 sweep")
-    sink = sink.reshape(-1, len(n2_axis))
-    stage3 = (n2_axis, np.arange(sink.shape[0]) * GATE_STEP, sink[:, :1] - sink)
+    if len(sink) != len(n2_axis) * len(gate_axis):
+        raise CharacteriseError(f"stage 3 sweep has {len(sink)} points, not {len(gate_axis)} by {len(n2_axis)}")
+    sink = sink.reshape(len(gate_axis), len(n2_axis))
     vsg = vdd - gate_sweep["v-sweep"][::-1]
     pull_up = curve(vsg, gate_sweep["i(vg)"][::-1] - tanh_part(ff3, 1, error_op))
 
@@ -393,9 +391,7 @@ def parameters(corner):
     ff2_lags = halves_lags(frequency, ac["fb"]["i(vn2)"])
     ff3_lags = halves_lags(frequency, ac["fb"]["i(vg)"])
 
-    pass_table, pass_cg = pass_device(corner, op)
-    gates = axis_to(vdd, PASS_VSG_STEP)
-    drains = axis_to(vdd, PASS_VSD_STEP)
+    gates, drains, pass_table, pass_cg = pass_device(corner, op)
 
     scalars = {
         "format": FORMAT,
@@ -415,8 +411,8 @@ def parameters(corner):
     scalars.update(wire_estimates())
     tables = {"n1_load": n1_load, "stage2": stage2, "n2_load": n2_load, "pull_up": pull_up,
               "pass_cg": curve(gates, pass_cg)}
-    grids = {"pass": (("vsg", gates), ("vsd", drains), pass_table), "stage3": (("n2", n2_axis), ("gate", stage3[1]),
-                                                                               stage3[2])}
+    grids = {"pass": (("vsg", gates), ("vsd", drains), pass_table),
+             "stage3": (("n2", n2_axis), ("gate", gate_axis), sink[:, :1] - sink)}
     return scalars, tables, grids
 
 
