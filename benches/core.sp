@@ -14,7 +14,7 @@ Vfb fb 0 0.55
 * stage 3 ceiling and the ff3 sink, less 10 uA in XR3.
 Vgate vin gate 0.2
 
-X1 vin 0 vref fb gate ldo_core
+X1 vin 0 vref fb gate dropout ldo_core
 
 .control
 set num_threads=1

@@ -11,6 +11,7 @@ NOMINAL = 1.2
 BAND = (0.97 * NOMINAL, 1.03 * NOMINAL)
 
 RAMP_TIME = 10e-6
+FAST_RAMP_TIME = 1e-6
 RAMP_START_VOLTS = 1.62
 POWERUP_SAMPLE = 60e-6
 SLOW_RAMP_TIME = 10e-3
@@ -20,7 +21,11 @@ IQ_WINDOW = (45e-6, 50e-6)
 
 DIP_START = 5e-6
 SUPPLY_RISE = (16e-6, 17e-6)
-BROWNOUT_STOP = 22e-6
+DEEP_DIP_START = 22e-6
+DEEP_SUPPLY_RISE = (33e-6, 34e-6)
+DEEP_DIP_VOLTS = 1.0
+DEEP_DIP_SAMPLE = 32e-6
+BROWNOUT_STOP = 60e-6
 
 EDGES = (2e-6, 7e-6)
 LOADSTEP_STOP = 12e-6
@@ -139,6 +144,18 @@ def time_mean(time, signal, start, stop):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
 
 
+def final_value(time, signal, stop):
+    return time_mean(time, signal, stop - FINAL_WINDOW, stop)
+
+
+def highest(time, signal, start, stop):
+    return float(np.max(window(time, signal, start, stop)[1]))
+
+
+def lowest(time, signal, start, stop):
+    return float(np.min(window(time, signal, start, stop)[1]))
+
+
 def last_entry(time, signal, low, high, start, stop):
     """Instant in [start, stop] after which the signal stays within [low, high]."""
     times, values = window(time, signal, start, stop)
@@ -154,33 +171,48 @@ def last_entry(time, signal, low, high, start, stop):
     return float(t0 + (edge - v0) / (v1 - v0) * (t1 - t0))
 
 
+def settling(time, signal, start, stop):
+    """Time from start to the last exit from 12 mV around the final value before stop."""
+    final = final_value(time, signal, stop)
+    return last_entry(time, signal, final - SETTLE_BAND, final + SETTLE_BAND, start, stop) - start
+
+
 # POWER-UP
 
-def startup_time(time, source, vout):
-    """Time from the source reaching 1.62 V to the last entry of VOUT into the 3% band."""
+def startup_time(time, source, vout, ramp_time=RAMP_TIME):
+    """Time from the source reaching 1.62 V on its 0 to vdd ramp to the last entry of VOUT into the 3% band."""
     vdd = float(source[-1])
     if vdd < RAMP_START_VOLTS - 1e-9:
         raise MeasureError(f"source settles at {vdd:.4g} V, below {RAMP_START_VOLTS} V")
-    start = RAMP_TIME * RAMP_START_VOLTS / vdd
+    start = ramp_time * RAMP_START_VOLTS / vdd
     # The instant comes from the ramp, not from a crossing, because at 1.62 V the source only just reaches it.
     if abs(value_at(time, source, start) - RAMP_START_VOLTS) > 1e-3:
-        raise MeasureError("source is not the expected 0 to vdd ramp in 10 us")
+        raise MeasureError(f"source is not the expected 0 to vdd ramp in {ramp_time * 1e6:.3g} us")
     settled = last_entry(time, vout, BAND[0], BAND[1], time[0], time[-1])
     return max(0.0, settled - start)
 
 
-def powerup(directory):
-    time, source, vout = load(directory, "powerup.txt", "time", "v(src)", "v(vout)")
-    rising("powerup.txt", time)
+def ramp_figures(directory, filename, ramp_time):
+    time, source, vout = load(directory, filename, "time", "v(src)", "v(vout)")
+    rising(filename, time)
     figures = {}
     figures["vout_v"] = lambda: value_at(time, vout, POWERUP_SAMPLE)
-    figures["startup_us"] = lambda: startup_time(time, source, vout) * 1e6
-    figures["vout_peak_v"] = lambda: float(np.max(window(time, vout, time[0], POWERUP_SAMPLE)[1]))
+    figures["startup_us"] = lambda: startup_time(time, source, vout, ramp_time) * 1e6
+    figures["vout_peak_v"] = lambda: highest(time, vout, time[0], POWERUP_SAMPLE)
     return figures
 
 
+def powerup(directory):
+    return ramp_figures(directory, "powerup.txt", RAMP_TIME)
+
+
+def fast_powerup(directory):
+    return ramp_figures(directory, "powerup_fast.txt", FAST_RAMP_TIME)
+
+
 def slow_powerup(directory):
-    """VOUT averaged over the last 100 us after a 10 ms supply ramp, once the source is at its top."""
+    """VOUT averaged over the last 100 us after a 10 ms supply ramp, once the source is at its top,
+    and the highest VOUT of the whole run."""
     time, source, vout = load(directory, "powerup_slow.txt", "time", "v(src)", "v(vout)")
     rising("powerup_slow.txt", time)
     stop = time[-1]
@@ -188,7 +220,8 @@ def slow_powerup(directory):
         raise MeasureError(f"run ends at {stop * 1e3:.4g} ms, before the ramp and window are over")
     if value_at(time, source, SLOW_RAMP_TIME) < RAMP_START_VOLTS - 1e-9:
         raise MeasureError("source has not reached 1.62 V at the end of the ramp")
-    return {"vout_v": lambda: time_mean(time, vout, stop - SLOW_WINDOW, stop)}
+    return {"vout_v": lambda: time_mean(time, vout, stop - SLOW_WINDOW, stop),
+            "vout_peak_v": lambda: highest(time, vout, time[0], stop)}
 
 
 # REGULATION
@@ -258,20 +291,21 @@ def iq(directory):
 
 def peak_figures(time, vout):
     rise, fall = EDGES
-    _, heavy = window(time, vout, rise, fall)
-    _, light = window(time, vout, fall, LOADSTEP_STOP)
-    undershoot = value_at(time, vout, rise) - float(np.min(heavy))
-    overshoot = float(np.max(light)) - value_at(time, vout, fall)
+    undershoot = value_at(time, vout, rise) - lowest(time, vout, rise, fall)
+    overshoot = highest(time, vout, fall, LOADSTEP_STOP) - value_at(time, vout, fall)
     return undershoot * 1e3, overshoot * 1e3
 
 
 def settle_us(time, vout):
-    settles = []
-    for edge, following in ((EDGES[0], EDGES[1]), (EDGES[1], LOADSTEP_STOP)):
-        final = time_mean(time, vout, following - FINAL_WINDOW, following)
-        settled = last_entry(time, vout, final - SETTLE_BAND, final + SETTLE_BAND, edge, following)
-        settles.append(settled - edge)
+    settles = [settling(time, vout, edge, following)
+               for edge, following in ((EDGES[0], EDGES[1]), (EDGES[1], LOADSTEP_STOP))]
     return max(settles) * 1e6
+
+
+def release_dip_mv(time, vout):
+    """Final value at light load less the lowest VOUT from the release edge on."""
+    final = final_value(time, vout, LOADSTEP_STOP)
+    return (final - lowest(time, vout, EDGES[1], LOADSTEP_STOP)) * 1e3
 
 
 def loadstep(directory):
@@ -281,29 +315,40 @@ def loadstep(directory):
         "undershoot_mv": lambda: peak_figures(time, vout)[0],
         "overshoot_mv": lambda: peak_figures(time, vout)[1],
         "settle_us": lambda: settle_us(time, vout),
+        "release_dip_mv": lambda: release_dip_mv(time, vout),
     }
 
 
 # BROWN-OUT
 
-def brownout_figures(time, vout):
+def brownout_figures(time, vout, dip_start, supply_rise, stop):
     """Peak of VOUT above its value before the dip, from the start of the supply's return, and the
-    time from the supply being back to the last exit from 12 mV around the final value."""
-    rise_start, rise_end = SUPPLY_RISE
-    before = time_mean(time, vout, DIP_START - FINAL_WINDOW, DIP_START)
-    _, returned = window(time, vout, rise_start, BROWNOUT_STOP)
-    final = time_mean(time, vout, BROWNOUT_STOP - FINAL_WINDOW, BROWNOUT_STOP)
-    settled = last_entry(time, vout, final - SETTLE_BAND, final + SETTLE_BAND, rise_end, BROWNOUT_STOP)
-    return (float(np.max(returned)) - before) * 1e3, (settled - rise_end) * 1e6
+    time from the supply being back to the last exit from 12 mV around the final value before stop."""
+    rise_start, rise_end = supply_rise
+    before = final_value(time, vout, dip_start)
+    peak = highest(time, vout, rise_start, stop)
+    return (peak - before) * 1e3, settling(time, vout, rise_end, stop) * 1e6
 
 
 def brownout(directory):
     time, source, vout = load(directory, "brownout.txt", "time", "v(src)", "v(vout)")
     rising("brownout.txt", time)
-    if value_at(time, source, SUPPLY_RISE[0]) > 1.3 or value_at(time, source, DIP_START) < 1.6:
+    vdd = value_at(time, source, DIP_START)
+    if value_at(time, source, SUPPLY_RISE[0]) > 1.3 or vdd < 1.6:
         raise MeasureError("source is not the expected dip to 1.25 V between 5 and 17 us")
-    result = once(lambda: brownout_figures(time, vout))
-    return {"peak_mv": lambda: result()[0], "settle_us": lambda: result()[1]}
+    if (abs(value_at(time, source, DEEP_DIP_START - FINAL_WINDOW) - vdd) > 0.01
+            or abs(value_at(time, source, DEEP_DIP_SAMPLE) - DEEP_DIP_VOLTS) > 0.05):
+        raise MeasureError("source is not the expected dip to 1.0 V between 22 and 34 us")
+
+    # The first dip ends where the second begins.
+    first = once(lambda: brownout_figures(time, vout, DIP_START, SUPPLY_RISE, DEEP_DIP_START))
+    deep = once(lambda: brownout_figures(time, vout, DEEP_DIP_START, DEEP_SUPPLY_RISE, BROWNOUT_STOP))
+    return {
+        "peak_mv": lambda: first()[0],
+        "settle_us": lambda: first()[1],
+        "deep_peak_mv": lambda: deep()[0],
+        "deep_settle_us": lambda: deep()[1],
+    }
 
 
 # LOOP GAIN
@@ -415,6 +460,7 @@ def mismatch(directory):
 
 BENCHES = {
     "powerup": powerup,
+    "powerup_fast": fast_powerup,
     "powerup_slow": slow_powerup,
     "accuracy": accuracy,
     "dropout": dropout,

@@ -5,7 +5,7 @@ Xloop vin vss vref vout fb fb ldo_open
 * Same regulator with the divider tap and the amplifier input on separate
 * ports, so that the stability benches can break the loop at the tap.
 .subckt ldo_open vin vss vref vout fbtap fbin
-Xcore vin vss vref fbin gate ldo_core
+Xcore vin vss vref fbin gate dropout ldo_core
 Xpass vins gate voutp ldo_pass
 Xdiv vout fbtap vss ldo_divider
 Xcout voutc vss ldo_cout

@@ -1,4 +1,5 @@
-.subckt ldo_core vin vss vref fb gate
+.subckt ldo_core vin vss vref fb gate dropout
 Xbias vin vss pbias nbias ldo_bias
-Xamp vin vss vref fb gate pbias nbias ldo_erramp
+Xsoft vin vss vref pbias nbias timer vrs dropout ldo_softstart
+Xamp vin vss vref vrs fb gate pbias nbias timer ldo_erramp
 .ends

@@ -1,11 +1,11 @@
-.subckt ldo_erramp vin vss vref fb gate pbias nbias
+.subckt ldo_erramp vin vss vref vrs fb gate pbias nbias timer
 
 * STAGE 1
 * Starved on purpose: half a unit into the gate of XM2 keeps the lag zero
 * of the main path well below the light-load crossover.
 XMt1 cs1 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a bias unit, for 40 dB of PSRR at 1.62 V and -40 C
 XMi1a n1d fb cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 um2 for offset, weak inversion
-XMi1b n1 vref cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi1b n1 vrs cs1 cs1 sky130_fd_pr__pfet_01v8_lvt W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl1a n1d n1d vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for gain and matching
 XMl1b n1 n1d vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -15,10 +15,19 @@ XMl1b n1 n1d vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 m=2 ad=0.29 as=0.29 pd=2.5
 * its working level instead: XMcr is XM2 at a few percent of its current, and XMcs
 * lifts the follower's gate by its own gate voltage. XMck bounds the clamp current.
 XMck k pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, twice the stage 1 tail
-XMcl k vc n1 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a thirty-second of XMcs, so it stays off in regulation
+XMcl kd vc n1 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a thirty-second of XMcs, so it stays off in regulation
+XMkd kd kd k vin sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMkm timer kd k vin sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcv vc pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of a unit
 XMcs vc vc cr vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcr cr cr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XM2, so the floor tracks it
+
+* N1 CEILING
+XMhv hr pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhr hr hr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhs vh vh hr hr sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhk vh nbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhl vss vh n1 n1 sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STAGE 2
 * n2 is held low-impedance by the diode XMd2, so the second main stage adds
@@ -29,7 +38,7 @@ XMd2 n2 n2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * FEED-FORWARD INTO N2
 XMtf2 cs2 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steers up to 240 uA of stage 3
-XMf2a f2d vref cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow, for a wide linear range
+XMf2a f2d vrs cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow, for a wide linear range
 XMf2b n2 fb cs2 cs2 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMf2la f2d f2d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMf2lb n2 f2d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,7 +57,7 @@ XMrc gate vref rep vin sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 m=2 ad=1.45 as=1.45
 * FEED-FORWARD INTO GATE
 XMtf3 cs3 pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 m=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 uA tail
 XMf3a a3 fb cs3 cs3 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ near strong inversion, for more current at the same gm
-XMf3b b3 vref cs3 cs3 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMf3b b3 vrs cs3 cs3 sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMna a3 a3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnao gate a3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ B = 2
 XMnb b3 b3 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -284,15 +284,18 @@ def frozen_gate_circuit(cout, pass_current):
     """Every current into the gate is zero, so the pass current stays at its given value."""
     axis = np.linspace(0.0, 1.8, 181)
     zeros = np.zeros_like(axis)
+    drains = np.array([0.0, 1.8])
     pass_row = pass_current * np.ones_like(axis)
     return ffloop.StepCircuit(
         vin=1.8, cout=cout, esr=0.0, upper=1e30, lower=1e30, bypass=0.0, tap=1e-12,
-        tail1=1e-6, gm1=0.0, transcap1=0.0, r1=1e6, c1=1e-12, n1_quiescent=0.7,
-        stage2_axis=axis, stage2_current=zeros, n2_quiescent=0.6, diode_axis=axis, diode_current=zeros, c2=1e-12,
-        n2_conductance=0.0, tail_ff2=1e-5, gmf2=0.0, stage3_axis=axis, stage3_current=zeros, tail_ff3=4e-5,
+        tail1=1e-6, gm1=0.0, transcap1=0.0, r1=1e6, c1=1e-12, n1_quiescent=0.7, n1_floor=0.0, n1_ceiling=1.8,
+        stage2_axis=axis, stage2_drain=drains, stage2_current=np.array([zeros, zeros]), n2_quiescent=0.6,
+        diode_axis=axis, diode_current=zeros, c2=1e-12, n2_conductance=0.0, tail_ff2=1e-5, gmf2=0.0,
+        stage3_axis=axis, stage3_drain=drains, stage3_current=np.array([zeros, zeros]), tail_ff3=4e-5,
         ff3_range=1e30, ratio=1.0, reference_pole=0.0, input_mirror_pole=0.0, ff2_mirror_pole=0.0, fold_pole=0.0,
-        copy_pole=0.0, mirror_pole=1e8, gate_resistance=1e30, gate_conductance=0.0, gate_axis=axis,
-        replica_current=zeros, gate_capacitance=np.ones_like(axis), pass_vsd=np.array([0.2, 0.6, 0.8]),
+        copy_pole=0.0, mirror_pole=1e8, gate_resistance=1e30, fold_source=0.0, fold_sink=0.0, gate_axis=axis,
+        source_share=np.ones_like(axis), sink_share=np.ones_like(axis), replica_current=zeros,
+        gate_capacitance=np.ones_like(axis), pass_vsd=np.array([0.2, 0.6, 0.8]),
         pass_current=np.array([pass_row, pass_row, pass_row]))
 
 

@@ -77,6 +77,32 @@ def test_command_fails_without_its_table(tmp_path):
     assert "=" not in result.stdout
 
 
+TABLES = {
+    "powerup_fast": ("powerup_fast.txt", "time v(src) v(vout)"),
+    "powerup_slow": ("powerup_slow.txt", "time v(src) v(vout)"),
+    "loadstep": ("loadstep.txt", "time v(vout)"),
+    "brownout": ("brownout.txt", "time v(src) v(vout)"),
+}
+
+
+@pytest.mark.parametrize("bench", sorted(TABLES))
+@pytest.mark.parametrize("fault", ["missing", "not a number", "short row"])
+def test_command_fails_on_a_missing_or_garbled_table(tmp_path, bench, fault):
+    filename, header = TABLES[bench]
+    width = len(header.split())
+    first_row = " 0" * width
+    second_row = " 1e-9" + " 1.2" * (width - 2)
+    if fault == "not a number":
+        (tmp_path / filename).write_text(f" {header}\n{first_row}\n{second_row} garbage\n")
+    elif fault == "short row":
+        (tmp_path / filename).write_text(f" {header}\n{first_row}\n{second_row}\n")
+    result = subprocess.run([sys.executable, MEASURE, bench], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "measure:" in result.stderr
+
+
 def test_command_rejects_unknown_bench(tmp_path):
     result = subprocess.run([sys.executable, MEASURE, "nobench"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                             capture_output=True, text=True)
@@ -150,6 +176,56 @@ def test_powerup_short_run_loses_vout(tmp_path):
     write_table(tmp_path / "powerup.txt", {"time": time, "v(src)": ramp(time, 1.8), "v(vout)": rising_output(time)})
     figures, failures = figures_of("powerup", tmp_path)
     assert "vout_v" not in figures and failures
+
+
+# FAST POWER-UP
+
+def fast_ramp(time, vdd):
+    return np.minimum(time / 1e-6, 1.0) * vdd
+
+
+FAST_ENTRY = 2e-6 + 1e-6 * math.log(1.2 / 0.036)
+
+
+@pytest.mark.parametrize("vdd, start", [(1.62, 1e-6), (1.8, 0.9e-6), (1.98, 1e-6 * 1.62 / 1.98)])
+def test_fast_startup_counts_from_the_source_at_1v62(vdd, start):
+    time = np.linspace(0, 60e-6, 60001)
+    vout = rising_output(time, start=2e-6, tau=1e-6)
+    startup = measure.startup_time(time, fast_ramp(time, vdd), vout, measure.FAST_RAMP_TIME)
+    assert startup == pytest.approx(FAST_ENTRY - start, abs=5e-9)
+
+
+def fast_powerup_output(time, first_peak, second_peak):
+    """VOUT that follows the supply up to `first_peak` at 1.5 us, regulates, and bumps to
+    `second_peak` at 10 us before it is back at 1.2 V at 12 us."""
+    return np.interp(time, [0, 1e-6, 1.5e-6, 3e-6, 9e-6, 10e-6, 12e-6, 60e-6],
+                     [0, 1.0, first_peak, 1.2, 1.2, second_peak, 1.2, 1.2])
+
+
+@pytest.mark.parametrize("first_peak, second_peak", [(1.45, 1.3), (1.3, 1.45)])
+def test_fast_powerup_figures_from_table(tmp_path, first_peak, second_peak):
+    time = np.linspace(0, 60e-6, 60001)
+    vout = fast_powerup_output(time, first_peak, second_peak)
+    write_table(tmp_path / "powerup_fast.txt", {"time": time, "v(src)": fast_ramp(time, 1.8), "v(vout)": vout})
+    figures, failures = figures_of("powerup_fast", tmp_path)
+    assert failures == []
+    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-9)
+    assert figures["vout_peak_v"] == pytest.approx(1.45, abs=1e-6)
+    entry = 10e-6 + 2e-6 * (second_peak - 1.236) / (second_peak - 1.2)
+    assert figures["startup_us"] == pytest.approx((entry - 0.9e-6) * 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench, filename, other_ramp", [
+    ("powerup_fast", "powerup_fast.txt", ramp),
+    ("powerup", "powerup.txt", fast_ramp),
+])
+def test_powerup_benches_refuse_each_others_ramp(tmp_path, bench, filename, other_ramp):
+    time = np.linspace(0, 60e-6, 60001)
+    vout = fast_powerup_output(time, 1.45, 1.3)
+    write_table(tmp_path / filename, {"time": time, "v(src)": other_ramp(time, 1.8), "v(vout)": vout})
+    figures, failures = figures_of(bench, tmp_path)
+    assert "startup_us" not in figures and failures
+    assert figures["vout_peak_v"] == pytest.approx(1.45, abs=1e-6)
 
 
 # REGULATION
@@ -256,17 +332,89 @@ def test_loadstep_ringing_has_no_settling_time(tmp_path):
     assert figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-6)
 
 
+def release_waveform(first_dip, second_dip, dip_before_edge=False):
+    """step_waveform with 0.2 us settling, whose release overshoot rings down to `first_dip` at 7.3 us
+    and which dips again to `second_dip` at 9.2 us; a 90 mV dip just before the release edge on request."""
+    points = [(0, 1.2), (2e-6, 1.2), (2.1e-6, 1.05), (2.3e-6, 1.19), (6.8e-6, 1.19), (7e-6, 1.19),
+              (7.1e-6, 1.27), (7.3e-6, first_dip), (7.5e-6, 1.2), (9e-6, 1.2), (9.2e-6, second_dip),
+              (9.4e-6, 1.2), (12e-6, 1.2)]
+    if dip_before_edge:
+        points[4:5] = [(6.8e-6, 1.19), (6.9e-6, 1.10), (6.95e-6, 1.19)]
+    time = np.linspace(0, 12e-6, 120001)
+    return time, np.interp(time, *zip(*points))
+
+
+@pytest.mark.parametrize("dip_before_edge", [False, True])
+@pytest.mark.parametrize("first_dip, second_dip", [(1.17, 1.185), (1.185, 1.17)])
+def test_loadstep_release_dip_is_the_lowest_after_the_release_edge(tmp_path, first_dip, second_dip, dip_before_edge):
+    time, vout = release_waveform(first_dip, second_dip, dip_before_edge)
+    write_table(tmp_path / "loadstep.txt", {"time": time, "v(vout)": vout})
+    figures, failures = figures_of("loadstep", tmp_path)
+    if dip_before_edge:
+        # The early dip falls in the first step's final window, which costs that step its settling time.
+        assert [failure.split(":")[0] for failure in failures] == ["settle_us"]
+    else:
+        assert failures == []
+    assert figures["release_dip_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-6)
+
+
+def test_loadstep_release_dip_without_ringing_is_the_heavy_load_level(tmp_path):
+    time, vout = step_waveform(0.2e-6, 0.2e-6)
+    write_table(tmp_path / "loadstep.txt", {"time": time, "v(vout)": vout})
+    figures, failures = figures_of("loadstep", tmp_path)
+    assert failures == []
+    # VOUT is lowest at the release edge itself, at its 5 mA level of 1.19 V
+    assert figures["release_dip_mv"] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_loadstep_release_dip_refers_to_the_final_value(tmp_path):
+    time, vout = release_waveform(1.17, 1.185)
+    vout = vout + np.where(time > 10e-6, 0.005, 0)
+    write_table(tmp_path / "loadstep.txt", {"time": time, "v(vout)": vout})
+    figures, failures = figures_of("loadstep", tmp_path)
+    assert failures == []
+    assert figures["release_dip_mv"] == pytest.approx(35.0, abs=1e-6)
+
+
+def test_loadstep_short_run_has_no_release_dip(tmp_path):
+    time, vout = release_waveform(1.17, 1.185)
+    keep = time <= 11e-6
+    write_table(tmp_path / "loadstep.txt", {"time": time[keep], "v(vout)": vout[keep]})
+    figures, failures = figures_of("loadstep", tmp_path)
+    assert "release_dip_mv" not in figures and failures
+
+
 # BROWN-OUT
 
-def brownout_table(directory, peak, settle, vdd=1.8, dip=True):
-    """VOUT at 1.2 V that sags in the dip, peaks `peak` V above 1.2 V at 17 us and is back at
-    1.195 V `settle` s later; the source dips to 1.25 V unless dip is False."""
-    time = np.linspace(0, 22e-6, 22001)
+DEEP_FINAL = 1.185
+
+
+def brownout_table(directory, peak, settle, deep_peak=0.05, deep_fall=4e-6, deep_rise=4e-6, vdd=1.8, dip=True,
+                   deep_low=1.0, between=None, spike=None, stop=60e-6):
+    """VOUT at 1.2 V that sags in the first dip, peaks `peak` V above 1.2 V at 17 us and is back at
+    1.195 V `settle` s later. In the second dip it falls to 0 V, rises from 34 us to `deep_peak` V
+    above 1.195 V over `deep_rise`, and falls to 1.185 V over `deep_fall`. The source dips to 1.25 V
+    unless dip is False, to `deep_low` in the second dip, and sits at `between` from 17 to 22 us if
+    given. A 0.2 us spike to 1.5 V at the time `spike` is added on request."""
+    time = np.linspace(0, stop, round(stop / 1e-9) + 1)
     low = 1.25 if dip else vdd
-    source = np.interp(time, [0, 5e-6, 6e-6, 16e-6, 17e-6, 22e-6], [vdd, vdd, low, low, vdd, vdd])
-    vout = np.interp(time, [0, 5e-6, 6e-6, 16e-6, 17e-6, 17e-6 + settle, 22e-6],
-                     [1.2, 1.2, 1.15, 1.15, 1.2 + peak, 1.195, 1.195])
+    between = vdd if between is None else between
+    source = np.interp(time, [0, 5e-6, 6e-6, 16e-6, 17e-6, 22e-6, 23e-6, 33e-6, 34e-6, 60e-6],
+                       [vdd, vdd, low, low, between, between, deep_low, deep_low, vdd, vdd])
+    points = [(0, 1.2), (5e-6, 1.2), (6e-6, 1.15), (16e-6, 1.15), (17e-6, 1.2 + peak), (17e-6 + settle, 1.195),
+              (22e-6, 1.195), (24e-6, 0.0), (34e-6, 0.0), (34e-6 + deep_rise, 1.195 + deep_peak),
+              (34e-6 + deep_rise + deep_fall, DEEP_FINAL), (60e-6, DEEP_FINAL)]
+    vout = np.interp(time, *zip(*points))
+    if spike is not None:
+        vout = np.maximum(vout, np.interp(time, [spike - 0.1e-6, spike, spike + 0.1e-6], [0, 1.5, 0]))
     write_table(directory / "brownout.txt", {"time": time, "v(src)": source, "v(vout)": vout})
+
+
+def deep_settle_us(deep_peak, deep_fall):
+    """Last exit through 1.185 V + 12 mV on the falling edge after the second return, from 34 us."""
+    above = 1.195 + deep_peak - DEEP_FINAL
+    return (4e-6 + deep_fall * (above - 0.012) / above) * 1e6
 
 
 @pytest.mark.parametrize("peak, settle", [(0.15, 1e-6), (0.05, 0.5e-6)])
@@ -288,6 +436,62 @@ def test_brownout_peak_below_the_start_is_negative(tmp_path):
 
 def test_brownout_refuses_a_supply_without_the_dip(tmp_path):
     brownout_table(tmp_path, 0.15, 1e-6, dip=False)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert figures == {} and failures
+
+
+@pytest.mark.parametrize("peak, settle, deep_peak, deep_fall", [
+    (0.15, 1e-6, 0.05, 6e-6),
+    (0.05, 0.5e-6, 0.15, 2e-6),
+])
+def test_brownout_deep_dip_peak_and_settling(tmp_path, peak, settle, deep_peak, deep_fall):
+    brownout_table(tmp_path, peak, settle, deep_peak, deep_fall)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert failures == []
+    assert figures["peak_mv"] == pytest.approx(peak * 1e3, abs=0.5)
+    assert figures["settle_us"] == pytest.approx(settle * (peak - 0.007) / (peak + 0.005) * 1e6, abs=2e-3)
+    # the deep peak is taken against the mean over 21.5 to 22 us (1.195 V), not against the deep final value
+    assert figures["deep_peak_mv"] == pytest.approx(deep_peak * 1e3, abs=0.1)
+    assert figures["deep_settle_us"] == pytest.approx(deep_settle_us(deep_peak, deep_fall), abs=2e-3)
+
+
+@pytest.mark.parametrize("spike, deep_peak_mv", [(32.5e-6, 50.0), (33.5e-6, 305.0)])
+def test_brownout_deep_peak_counts_from_the_second_return(tmp_path, spike, deep_peak_mv):
+    brownout_table(tmp_path, 0.15, 1e-6, deep_peak=0.05, spike=spike)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert failures == []
+    assert figures["deep_peak_mv"] == pytest.approx(deep_peak_mv, abs=0.1)
+    assert figures["peak_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_brownout_soft_start_from_the_deep_dip(tmp_path):
+    brownout_table(tmp_path, 0.05, 0.5e-6, deep_peak=-0.01, deep_rise=20e-6)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert failures == []
+    # VOUT rises from 0 V at 34 us to its final 1.185 V at 54 us without overshoot
+    assert figures["deep_peak_mv"] == pytest.approx(-10.0, abs=0.1)
+    assert figures["deep_settle_us"] == pytest.approx(20 * (1.185 - 0.012) / 1.185, abs=2e-3)
+
+
+def test_brownout_ringing_after_the_deep_dip_has_no_deep_settling(tmp_path):
+    brownout_table(tmp_path, 0.15, 1e-6)
+    table = measure.read_table(tmp_path / "brownout.txt")
+    time = table["time"]
+    vout = table["v(vout)"] + np.where(time > 45e-6, 0.03 * np.sin(2 * np.pi * 1e6 * time), 0)
+    write_table(tmp_path / "brownout.txt", {"time": time, "v(src)": table["v(src)"], "v(vout)": vout})
+    figures, failures = figures_of("brownout", tmp_path)
+    assert "deep_settle_us" not in figures and failures
+    assert figures["peak_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+@pytest.mark.parametrize("change", [
+    {"deep_low": 1.8},
+    {"deep_low": 1.25},
+    {"between": 1.5},
+    {"stop": 22e-6},
+])
+def test_brownout_refuses_a_supply_without_the_deep_dip(tmp_path, change):
+    brownout_table(tmp_path, 0.15, 1e-6, **change)
     figures, failures = figures_of("brownout", tmp_path)
     assert figures == {} and failures
 
@@ -451,10 +655,13 @@ def test_mismatch_bench_reads_the_same_loop(tmp_path):
 
 # SLOW POWER-UP
 
-def slow_ramp_table(path, vdd=1.8, vout_final=1.2, stop=10.2e-3):
+def slow_ramp_table(path, vdd=1.8, vout_final=1.2, stop=10.2e-3, bumps=()):
+    """VOUT at 0 V that steps to `vout_final` after 9.9 ms, with 20 us triangles to the (time, volts) in bumps."""
     time = np.linspace(0, stop, 1021)
     source = np.minimum(time / 10e-3, 1) * vdd
     vout = np.where(time > 9.9e-3, vout_final, 0.0)
+    for when, volts in bumps:
+        vout = np.maximum(vout, np.interp(time, [when - 10e-6, when, when + 10e-6], [0, volts, 0]))
     write_table(path / "powerup_slow.txt", {"time": time, "v(src)": source, "v(vout)": vout})
 
 
@@ -469,6 +676,21 @@ def test_slow_powerup_dead_regulator_reads_zero_volts(tmp_path):
     slow_ramp_table(tmp_path, vout_final=0.0)
     figures, _ = figures_of("powerup_slow", tmp_path)
     assert figures["vout_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bumps", [((5e-3, 1.3), (9.95e-3, 1.25)), ((5e-3, 1.25), (9.95e-3, 1.3))])
+def test_slow_powerup_peak_is_the_highest_vout_of_the_run(tmp_path, bumps):
+    slow_ramp_table(tmp_path, vout_final=1.19, bumps=bumps)
+    figures, failures = figures_of("powerup_slow", tmp_path)
+    assert failures == []
+    assert figures["vout_peak_v"] == pytest.approx(1.3, abs=1e-9)
+    assert figures["vout_v"] == pytest.approx(1.19, abs=1e-6)
+
+
+def test_slow_powerup_peak_without_bumps_is_the_final_level(tmp_path):
+    slow_ramp_table(tmp_path, vout_final=1.19)
+    figures, _ = figures_of("powerup_slow", tmp_path)
+    assert figures["vout_peak_v"] == pytest.approx(1.19, abs=1e-9)
 
 
 def test_slow_powerup_fails_on_a_short_run(tmp_path):

@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
 """Loop model of the feed-forward error amplifier as drawn in ldo_erramp: a search over its currents,
-sizes, gate resistor and divider bypass, and a check of the cell as it stands."""
+sizes, gate resistor and divider bypass, and a check of the cell as it stands against the transistor
+benches."""
 
 import argparse
 import concurrent.futures
+import csv
 import dataclasses
+import glob
+import hashlib
 import itertools
 import math
 import os
 import random
+import subprocess
 import sys
+import tomllib
 
 # one thread for the linear algebra, as for ngspice
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -35,13 +41,8 @@ AC_GROUNDS = ("vin", "vss", "pbias", "nbias")
 BIAS_CURRENT = 10e-6
 BIAS_UNIT = ("pfet_01v8", 1.0, 2.0)  # W, L of one pbias unit
 
-# Bias unit current at each corner, from the operating point of the regulator (XMp2 over its 25
-# units). The beta multiplier runs on res_high_po, so it moves with the resistor corner.
-UNIT_CURRENT = {"tt": 1.006e-6, "ss_cold": 0.845e-6, "ff_hot": 1.185e-6}
-
-# Stage 1 tail at tt for the tail device in use, from the same operating point, because it is no
-# whole number of units.
-STAGE1_TAIL = {(1.0, 6.0): 0.31e-6, (1.0, 4.0): 0.48e-6}
+# The soft-start has finished in every run the model describes, so vrs sits at vref.
+NODE_ALIASES = {"vrs": "vref"}
 
 # res_high_po_0p35 as drawn: its heads add about 0.96 um of body to the drawn length (l = 10 and
 # l = 20 at tt give 10.91 and 20.86 kOhm)
@@ -84,21 +85,57 @@ class CellError(Exception):
 
 # CELLS
 
-def read_cell(path):
-    """Kit devices of a cell file as {instance: {model, nodes, w, l, m, nf}}, lengths and widths in um."""
+SI_PREFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (5m, 100u, 1.5e-18); ValueError if it is none."""
+    text = text.strip().lower()
+    for suffix, scale in SI_PREFIXES.items():
+        if text.endswith(suffix) and text[:-len(suffix)]:
+            return float(text[:-len(suffix)]) * scale
+    return float(text)
+
+
+def cell_lines(path):
+    """Statement lines of a SPICE file as word lists, continuations joined and comments dropped."""
     if not os.path.isfile(path):
         raise CellError(f"missing cell {path}")
-    devices = {}
+    statements = []
     for line in open(path):
-        line = line.split("$")[0].strip()
-        if not line.lower().startswith("x"):
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
             continue
-        words = line.split()
+        if line.lstrip().startswith("+"):
+            if not statements:
+                raise CellError(f"{path}: continuation line with nothing to continue")
+            statements[-1] += line.lstrip()[1:].split()
+            continue
+        statements.append(line.split())
+    return statements
+
+
+def subckt_ports(path, name):
+    for words in cell_lines(path):
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise CellError(f"{path} holds no .subckt {name}")
+
+
+def read_cell(path):
+    """Kit devices of a cell file as {instance: {name, model, nodes, w, l, m, nf, parameters}}, keyed
+    in lower case, lengths and widths in um. vrs is read as vref."""
+    devices = {}
+    for words in cell_lines(path):
+        if not words[0].lower().startswith("x"):
+            continue
         models = [word for word in words if word.lower().startswith("sky130_fd_pr__")]
         if len(models) != 1:
             continue
-        values = {"model": models[0].lower().replace("sky130_fd_pr__", ""), "m": 1.0, "nf": 1.0,
-                  "nodes": [word.lower() for word in words[1:words.index(models[0])]]}
+        nodes = [word.lower() for word in words[1:words.index(models[0])]]
+        values = {"name": words[0], "model": models[0].lower().replace("sky130_fd_pr__", ""), "m": 1.0, "nf": 1.0,
+                  "nodes": [NODE_ALIASES.get(node, node) for node in nodes],
+                  "parameters": [word for word in words if "=" in word]}
         for word in words:
             if "=" in word:
                 key, value = word.split("=", 1)
@@ -106,6 +143,9 @@ def read_cell(path):
                     values[key.lower()] = float(value)
                 except ValueError:
                     raise CellError(f"{path}: unparsed {word} on {words[0]}") from None
+        if values["model"].startswith(("nfet", "pfet")) and (len(nodes) != 4 or "w" not in values
+                                                            or "l" not in values):
+            raise CellError(f"{path}: {words[0]} is not a four-terminal device with W and L")
         devices[words[0].lower()] = values
     return devices
 
@@ -124,23 +164,57 @@ ERRAMP_DEVICES = ["xmt1", "xmi1a", "xmi1b", "xml1a", "xml1b", "xmp2", "xm2", "xm
                   "xmf2la", "xmf2lb", "xm3", "xr3", "xmrep", "xmtf3", "xmf3a", "xmf3b", "xmna", "xmnao", "xmnb",
                   "xmnbo", "xmpd", "xmpo"]
 
+# pbias units and the node each group feeds
+TAIL_NODES = {"stage2": "n2", "ff2": "cs2", "ff3": "cs3"}
+
 
 class Cells:
     """Sizes of ldo_erramp, ldo_pass and ldo_divider as drawn."""
 
     def __init__(self, root=ROOT):
         folder = os.path.join(root, "cells")
-        self.erramp = read_cell(os.path.join(folder, "ldo_erramp.spice"))
-        self.passing = read_cell(os.path.join(folder, "ldo_pass.spice"))
-        self.divider = read_cell(os.path.join(folder, "ldo_divider.spice"))
+        self.paths = {name: os.path.join(folder, f"{name}.spice")
+                      for name in ("ldo_erramp", "ldo_bias", "ldo_pass", "ldo_divider", "ldo_core")}
+        self.erramp = read_cell(self.paths["ldo_erramp"])
+        self.passing = read_cell(self.paths["ldo_pass"])
+        self.divider = read_cell(self.paths["ldo_divider"])
         missing = [name for name in ERRAMP_DEVICES if name not in self.erramp]
         if missing:
             raise CellError(f"ldo_erramp lacks {', '.join(missing)}")
-        for name in ("xmp2", "xmtf2", "xmtf3"):
-            if self.size(name) != BIAS_UNIT:
-                raise CellError(f"{name} is {self.size(name)}, not the pbias unit {BIAS_UNIT}")
+        self._read_tails()
+        self._read_pass()
+        self._read_gate_load()
+        self._read_divider()
 
-        # pass array in whole table fingers
+        modelled = set(ERRAMP_DEVICES) | set(self.gate_load) | {name for group in self.tails.values()
+                                                                 for name in group}
+        others = sorted(name for name in self.erramp if name not in modelled)
+        self.loads = [name for name in others if self.kind(name) in LONG_LENGTHS]
+        self.unmodelled = [name for name in others if name not in self.loads]
+        self.stage2_units = self.units["stage2"]
+        self.fold_ratio = self.width("xmnao") / self.width("xmna")
+        if self.width("xmnbo") / self.width("xmnb") != self.fold_ratio or self.width("xmpo") != self.width("xmpd"):
+            raise CellError("the two halves of the ff3 fold have different ratios")
+        self.mirror_ratio = ((self.width("xm3") / self.erramp["xm3"]["l"])
+                             / (self.width("xmd2") / self.erramp["xmd2"]["l"]))
+
+    def _read_tails(self):
+        """Tail units counted by the node they feed, so that a tail drawn as several instances adds up."""
+        self.tails, self.units = {}, {}
+        for role, node in TAIL_NODES.items():
+            group = [name for name, device in self.erramp.items()
+                     if device["nodes"][:3] == [node, "pbias", "vin"] and device["model"].startswith("pfet")]
+            odd = [name for name in group if self.size(name) != BIAS_UNIT]
+            if not group or odd:
+                raise CellError(f"the {role} tail on {node} is {', '.join(odd) or 'missing'}, "
+                                f"not the pbias unit {BIAS_UNIT}")
+            self.tails[role] = group
+            self.units[role] = int(round(sum(self.erramp[name]["m"] for name in group)))
+        for role, name in (("stage2", "xmp2"), ("ff2", "xmtf2"), ("ff3", "xmtf3")):
+            if name not in self.tails[role]:
+                raise CellError(f"{self.erramp[name]['name']} does not feed {TAIL_NODES[role]} from pbias")
+
+    def _read_pass(self):
         if len(self.passing) != 1:
             raise CellError("ldo_pass holds more than the pass array")
         array = next(iter(self.passing.values()))
@@ -148,16 +222,26 @@ class Cells:
         if abs(finger - gmid.PASS_FINGER_WIDTH) > 1e-6 or abs(array["l"] - gmid.PASS_LENGTH) > 1e-6:
             raise CellError(f"pass finger {finger:g} x {array['l']:g} um is not the table's")
         self.fingers = int(round(array["nf"] * array["m"]))
-        # The loop model knows only a diode replica; a cascoded one (XMrc) can still have its tables swept.
-        self.cascoded = "xmrc" in self.erramp
+
+    def _read_gate_load(self):
+        """The replica, and the cascode that takes its drain to gate when there is one."""
         replica = self.erramp["xmrep"]
         if abs(replica["l"] - gmid.PASS_LENGTH) > 1e-6:
             raise CellError("the replica is not at the pass device's length")
-        self.replica_fingers = replica["w"] * replica["m"] / gmid.PASS_FINGER_WIDTH
-        if not self.cascoded and abs(self.replica_fingers - round(self.replica_fingers)) > 1e-6:
-            raise CellError("the replica is no whole number of pass fingers")
+        if replica["nodes"][1:3] != ["gate", "vin"]:
+            raise CellError("the replica's gate and source are not on gate and vin")
+        self.replica_width = replica["w"] * replica["m"]
+        drain = replica["nodes"][0]
+        self.cascode = None
+        if drain != "gate":
+            chain = [name for name, device in self.erramp.items() if name != "xmrep" and drain in device["nodes"][:3]]
+            if len(chain) != 1 or sorted(self.erramp[chain[0]]["nodes"][0:3:2]) != sorted([drain, "gate"]):
+                raise CellError(f"the replica's drain {drain} reaches gate through {', '.join(chain) or 'nothing'}, "
+                                "not through one cascode device")
+            self.cascode = chain[0]
+        self.gate_load = ["xmrep"] + ([self.cascode] if self.cascode else [])
 
-        # divider
+    def _read_divider(self):
         resistors = [device for device in self.divider.values() if device["model"].startswith("res_high_po")]
         shapes = {(device["w"], device["l"]) for device in resistors}
         if shapes != {(0.69, 32.0)} or len(resistors) % 2:
@@ -166,19 +250,18 @@ class Cells:
         caps = [device for device in self.divider.values() if device["model"] == "cap_mim_m3_1"]
         if len(caps) != 1 or caps[0]["w"] != caps[0]["l"]:
             raise CellError("the divider bypass is not one square MIM capacitor")
+        self.bypass_side = caps[0]["w"]
 
-        stage1_tail = self.size("xmt1")[1:]
-        if stage1_tail not in STAGE1_TAIL:
-            raise CellError(f"no stage 1 tail current known for XMt1 of W, L = {stage1_tail}")
-        self.design = Design(tail1=STAGE1_TAIL[stage1_tail], width2=self.erramp["xm2"]["w"] * self.erramp["xm2"]["m"],
-                             units_ff2=int(self.erramp["xmtf2"]["m"]), units_ff3=int(self.erramp["xmtf3"]["m"]),
-                             gate_length=self.erramp["xr3"]["l"], bypass_side=caps[0]["w"])
-        self.stage2_units = int(self.erramp["xmp2"]["m"])
-        self.fold_ratio = self.width("xmnao") / self.width("xmna")
-        if self.width("xmnbo") / self.width("xmnb") != self.fold_ratio or self.width("xmpo") != self.width("xmpd"):
-            raise CellError("the two halves of the ff3 fold have different ratios")
-        self.mirror_ratio = ((self.width("xm3") / self.erramp["xm3"]["l"])
-                             / (self.width("xmd2") / self.erramp["xmd2"]["l"]))
+    def drawn(self, tail1):
+        """The cells as a design, with the stage 1 tail current that XMt1 gives at tt."""
+        return Design(tail1=tail1, width2=self.erramp["xm2"]["w"] * self.erramp["xm2"]["m"],
+                      units_ff2=self.units["ff2"], units_ff3=self.units["ff3"],
+                      gate_length=self.erramp["xr3"]["l"], bypass_side=self.bypass_side)
+
+    def digest(self):
+        """Hash of the cells that the amplifier runs simulate, to tell stale runs from fresh ones."""
+        text = "".join(open(self.paths[name]).read() for name in ("ldo_erramp", "ldo_bias"))
+        return hashlib.sha1(text.encode()).hexdigest()[:16]
 
     def size(self, name):
         device = self.erramp[name]
@@ -318,14 +401,274 @@ def build_cell_tables(folder, corner_name, device, widths):
     return f"cell {device}_{corner_name}: {len(geometries)} geometries"
 
 
+# GATE LOAD
+# The replica and, when there is one, its cascode, swept as drawn over the gate voltage at the
+# corner's own supply. The cascode's body sits at vin and not on its source, which the device
+# tables do not cover.
+
+GATE_LOAD_PROBES = ["id", "gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cgso", "cgdo", "capbd", "capbs"]
+GATE_LOAD_TERMS = ["id", "gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cdb", "csb"]
+DRIVEN_NODES = {"vin": "{vdd}", "vref": f"{VREF:g}", "vss": "0"}
+GATE_STEP = 0.005
+
+
+def gate_load_path(folder, corner_name):
+    return os.path.join(folder, "cell", f"gate_load_{corner_name}.csv")
+
+
+def gate_load_columns(names):
+    return ["gate", "rep", "current"] + [f"{name}_{term}" for name in names for term in GATE_LOAD_TERMS]
+
+
+def device_probe(name, model, quantity):
+    return f"@m.{name}.msky130_fd_pr__{model}[{quantity}]"
+
+
+def gate_load_deck(cells, corner_name):
+    vin = corners.CORNERS[corner_name][4]
+    drain = cells.erramp["xmrep"]["nodes"][0]
+    lines = [f"* replica and its cascode of ldo_erramp at {corner_name}", corners.header(corner_name)]
+    nodes = sorted({node for name in cells.gate_load for node in cells.erramp[name]["nodes"]} - {drain, "gate"})
+    for node in nodes:
+        if node not in DRIVEN_NODES:
+            raise CellError(f"the gate load reaches {node}, which its sweep does not drive")
+        lines.append(f"V{node} {node} 0 {DRIVEN_NODES[node]}")
+    lines.append("Vgate gate 0 0")
+    vectors = ["i(vgate)", f"v({drain})"]
+    for name in cells.gate_load:
+        device = cells.erramp[name]
+        lines.append(f"{name} {' '.join(device['nodes'])} sky130_fd_pr__{device['model']} "
+                     + " ".join(device["parameters"]))
+        vectors += [device_probe(name, device["model"], quantity) for quantity in GATE_LOAD_PROBES]
+    lines.append(".save " + " ".join(vectors))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc Vgate 0 {vin:g} {GATE_STEP:g}", "wrdata sweep_0.txt " + " ".join(vectors),
+              "echo sweeps_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def build_gate_load(folder, cells, corner_name):
+    deck, vectors = gate_load_deck(cells, corner_name)
+    run_folder = os.path.join(folder, "cell", "run", f"gate_load_{corner_name}")
+    prepare_run(run_folder)
+    sweep, = gmid.run_deck(deck, run_folder, 1)
+    require_mode(run_folder)
+    missing = [vector for vector in vectors if vector not in sweep]
+    if missing:
+        raise gmid.TableError(f"gate load sweep at {corner_name} lacks {', '.join(missing)}")
+
+    # ngspice gives the intrinsic capacitances as charge derivatives, so a positive one reads negative
+    columns = [sweep["v-sweep"], sweep[f"v({cells.erramp['xmrep']['nodes'][0]})"], sweep["i(vgate)"]]
+    for name in cells.gate_load:
+        model = cells.erramp[name]["model"]
+        probe = {quantity: sweep[device_probe(name, model, quantity)] for quantity in GATE_LOAD_PROBES}
+        columns += [np.abs(probe["id"]), np.abs(probe["gm"]), np.abs(probe["gds"]), np.abs(probe["gmbs"]),
+                    probe["cgg"] + probe["cgso"] + probe["cgdo"], probe["cgdo"] - probe["cgd"],
+                    probe["cgso"] - probe["cgs"], probe["capbd"], probe["capbs"]]
+    rows = np.column_stack(columns).tolist()
+    gmid.write_csv(gate_load_path(folder, corner_name), gate_load_columns(cells.gate_load), rows)
+    return f"gate load {corner_name}: {', '.join(cells.gate_load)}, {len(rows)} points"
+
+
+class GateLoadTable:
+    """Current that the replica chain sources into gate, and its devices' small-signal figures, on
+    the gate voltage."""
+
+    def __init__(self, path, names):
+        rows = gmid._read_csv(path, gate_load_columns(names))
+        data = gmid._numeric(path, rows, 0)
+        self.path = path
+        self.names = names
+        self.columns = {name: data[:, index] for index, name in enumerate(gate_load_columns(names))}
+        gate = self.columns["gate"]
+        steps = np.diff(gate)
+        if not np.allclose(steps, steps[0], rtol=1e-3) or steps[0] <= 0:
+            raise gmid.TableError(f"{path}: gate is not a uniform rising sweep")
+        if np.any(self.columns["current"] < -1e-9):
+            raise gmid.TableError(f"{path}: the gate load sinks current")
+        self.columns["conductance"] = -np.gradient(self.columns["current"], gate)
+
+    def at(self, gate):
+        if np.any(np.asarray(gate) < self.columns["gate"][0]) or np.any(np.asarray(gate) > self.columns["gate"][-1]):
+            raise gmid.TableError(f"{self.path}: gate voltage outside the sweep")
+        return {name: np.interp(gate, self.columns["gate"], values) for name, values in self.columns.items()}
+
+
+# AMPLIFIER RUN
+# ldo_erramp with its bias, fb swept 150 mV either side of vref and the gate held. The extremes of n1
+# are the window that the floor and the ceiling keep, however they are built, and the tails at
+# fb = vref give the bias currents.
+
+FB_SPAN = 0.15
+FB_STEP = 0.005
+GATE_HOLD = 0.78  # V below vin, which keeps the ff3 fold in saturation; n1 does not see the gate
+OPEN_PORT = "1g"  # Ohm to vss on a port that the run does not drive
+PORT_NODES = {"vin": "vin", "vss": "0", "vref": "vref", "vrs": "vref", "fb": "fb", "gate": "gate",
+              "pbias": "pbias", "nbias": "nbias"}
+AMPLIFIER_COLUMNS = ["quantity", "value"]
+AMPLIFIER_QUANTITIES = ["n1_floor", "n1_ceiling", "stage1_tail"] + [f"unit_{role}" for role in TAIL_NODES]
+
+
+def amplifier_path(folder, corner_name):
+    return os.path.join(folder, "cell", f"amplifier_{corner_name}.csv")
+
+
+def instance(name, cell, path):
+    """An instance line with its ports on the run's nodes, a resistor to vss for each port the run
+    does not drive, and the names of those ports."""
+    ports = subckt_ports(path, cell)
+    opens = [port for port in ports if port not in PORT_NODES]
+    nodes = [PORT_NODES.get(port, f"open_{port}") for port in ports]
+    lines = [f"{name} {' '.join(nodes)} {cell}"] + [f"Ropen_{port} open_{port} 0 {OPEN_PORT}" for port in opens]
+    return lines, opens
+
+
+def amplifier_deck(cells, corner_name):
+    bias, bias_opens = instance("Xbias", "ldo_bias", cells.paths["ldo_bias"])
+    amplifier, amplifier_opens = instance("Xamp", "ldo_erramp", cells.paths["ldo_erramp"])
+    tails = ["xmt1"] + [name for role in TAIL_NODES for name in cells.tails[role]]
+    vectors = ["v(xamp.n1)"] + [device_probe(f"xamp.{name}", cells.kind(name), "id") for name in tails]
+    lines = [f"* n1 window and bias of ldo_erramp at {corner_name}", corners.header(corner_name)]
+    lines += [open(cells.paths[cell]).read() for cell in ("ldo_bias", "ldo_erramp")]
+    lines += ["Vin vin 0 {vdd}", f"Vref vref 0 {VREF:g}", f"Vfb fb 0 {VREF:g}", f"Vgate vin gate {GATE_HOLD:g}"]
+    lines += bias + amplifier
+    lines.append(".save " + " ".join(vectors))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc Vfb {VREF - FB_SPAN:g} {VREF + FB_SPAN:g} {FB_STEP:g}", "wrdata sweep_0.txt " + " ".join(vectors),
+              "echo sweeps_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors, bias_opens + amplifier_opens
+
+
+def build_amplifier(folder, cells, corner_name):
+    deck, vectors, opens = amplifier_deck(cells, corner_name)
+    run_folder = os.path.join(folder, "cell", "run", f"amplifier_{corner_name}")
+    prepare_run(run_folder)
+    sweep, = gmid.run_deck(deck, run_folder, 1)
+    require_mode(run_folder)
+    missing = [vector for vector in vectors if vector not in sweep]
+    if missing:
+        raise gmid.TableError(f"amplifier run at {corner_name} lacks {', '.join(missing)}")
+    fb = sweep["v-sweep"]
+    if abs(fb[0] - (VREF - FB_SPAN)) > 1e-6 or abs(fb[-1] - (VREF + FB_SPAN)) > 1e-6:
+        raise gmid.TableError(f"amplifier run at {corner_name} did not cover fb {VREF:g} V +- {FB_SPAN:g} V")
+    balanced = int(np.argmin(np.abs(fb - VREF)))
+
+    def current(name):
+        return abs(float(sweep[device_probe(f"xamp.{name}", cells.kind(name), "id")][balanced]))
+
+    n1 = sweep["v(xamp.n1)"]
+    values = {"n1_floor": float(n1.min()), "n1_ceiling": float(n1.max()), "stage1_tail": current("xmt1")}
+    for role, group in cells.tails.items():
+        values[f"unit_{role}"] = sum(current(name) for name in group) / cells.units[role]
+    rows = [[name, f"{values[name]:.6g}"] for name in AMPLIFIER_QUANTITIES] + [["cells", cells.digest()]]
+    gmid.write_csv(amplifier_path(folder, corner_name), AMPLIFIER_COLUMNS, rows)
+    note = f", ports left open: {', '.join(opens)}" if opens else ""
+    return (f"amplifier {corner_name}: n1 window {values['n1_floor']:.3f} to {values['n1_ceiling']:.3f} V, "
+            f"unit {values['unit_ff3'] * 1e6:.3f} uA{note}")
+
+
+class AmplifierRun:
+    """Figures of one amplifier run, refused when the cells have changed since it was made."""
+
+    def __init__(self, path, digest):
+        rows = gmid._read_csv(path, AMPLIFIER_COLUMNS, minimum=1)
+        found = dict((row[0], row[1]) for row in rows if len(row) == 2)
+        if len(found) != len(rows):
+            raise gmid.TableError(f"{path}: a row is not a quantity and a value")
+        if found.get("cells") != digest:
+            raise gmid.TableError(f"{path} was made from other cells; rerun make gmid")
+        self.values = {}
+        for name in AMPLIFIER_QUANTITIES:
+            try:
+                self.values[name] = float(found[name])
+            except (KeyError, ValueError):
+                raise gmid.TableError(f"{path}: no number for {name}") from None
+            if not math.isfinite(self.values[name]) or self.values[name] <= 0:
+                raise gmid.TableError(f"{path}: {name} is {found[name]}")
+        if not self.values["n1_floor"] < self.values["n1_ceiling"]:
+            raise gmid.TableError(f"{path}: n1 floor is not below its ceiling")
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+
 def build_all_cell_tables(folder, cells, jobs):
     os.makedirs(os.path.join(folder, "cell"), exist_ok=True)
     groups = sweep_groups(cells)
-    work = [(corner_name, device) for corner_name in gmid.CORNERS for device in groups]
+    work = [lambda corner_name=corner_name, device=device: build_cell_tables(folder, corner_name, device,
+                                                                              groups[device])
+            for corner_name in gmid.CORNERS for device in groups]
+    work += [lambda corner_name=corner_name, build=build: build(folder, cells, corner_name)
+             for corner_name in gmid.CORNERS for build in (build_gate_load, build_amplifier)]
     # two ngspice processes at most, each on one thread
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        for line in pool.map(lambda item: build_cell_tables(folder, item[0], item[1], groups[item[1]]), work):
+        for line in pool.map(lambda task: task(), work):
             print(line)
+
+
+# WIRING
+# Wiring capacitances of the extracted ldo_core, renamed to the nodes of ldo_erramp. Magic names a
+# net inside the amplifier after its instance (xamp_n1), and the nets of ldo_core's own ports keep
+# their names.
+
+class Wiring:
+
+    def __init__(self, path, cells):
+        if not os.path.isfile(path):
+            raise CellError(f"missing extracted netlist {path}")
+        self.path = path
+        names = self._names(cells)
+        self.capacitors = {}
+        inside = False
+        for words in cell_lines(path):
+            if words[0].lower() == ".subckt":
+                inside = len(words) > 1 and words[1].lower() == "ldo_core"
+                continue
+            if words[0].lower().startswith(".ends"):
+                inside = False
+            if not inside or not words[0].lower().startswith("c"):
+                continue
+            if len(words) < 4:
+                raise CellError(f"{path}: unparsed capacitor {' '.join(words)}")
+            try:
+                value = spice_number(words[3])
+            except ValueError:
+                raise CellError(f"{path}: unparsed capacitor {' '.join(words)}") from None
+            ends = tuple(sorted(names(word.lower()) or "" for word in words[1:3]))
+            if ends[0] != ends[1]:
+                self.capacitors[ends] = self.capacitors.get(ends, 0.0) + value
+        if not self.capacitors:
+            raise CellError(f"{path} holds no wiring capacitance of ldo_core")
+
+    @staticmethod
+    def _names(cells):
+        """Extracted net name to ldo_erramp node, or None for a net outside the amplifier, which is
+        then taken as AC ground."""
+        erramp_ports = subckt_ports(cells.paths["ldo_erramp"], "ldo_erramp")
+        core = [words for words in cell_lines(cells.paths["ldo_core"])
+                if words[0].lower().startswith("x") and words[-1].lower() == "ldo_erramp"]
+        if len(core) != 1 or len(core[0]) != len(erramp_ports) + 2:
+            raise CellError("ldo_core does not hold one ldo_erramp with all its ports")
+        prefix = core[0][0].lower() + "_"
+        outside = {word.lower(): NODE_ALIASES.get(port, port) for word, port in zip(core[0][1:-1], erramp_ports)}
+
+        def name(net):
+            if net.startswith(prefix):
+                net = net[len(prefix):]
+                return NODE_ALIASES.get(net, net)
+            return outside.get(net)
+        return name
+
+    def total(self, node):
+        return sum(value for ends, value in self.capacitors.items() if node in ends)
+
+    def stamp(self, network):
+        """Every capacitor between two nodes of the network, and to AC ground from one."""
+        known = set(network.names) | network.grounds
+        for (first, second), value in self.capacitors.items():
+            first, second = (node if node in known else "vss" for node in (first, second))
+            if first != second:
+                network.admittance(first, second, capacitance=value)
 
 
 # CORNERS AND DEVICES
@@ -386,7 +729,8 @@ def drain_interpolated(table, lookup, vds):
 
 class Corner:
 
-    def __init__(self, name, folder, typical_passive, cells):
+    def __init__(self, name, folder, typical, cells, wiring=None):
+        """typical is the tt corner, None when this is it."""
         self.name = name
         self.vin = corners.CORNERS[name][4]
         for device in list(gmid.DEVICES) + ["pass"]:
@@ -398,12 +742,17 @@ class Corner:
                 table = gmid.DeviceTable(cell_path(folder, device, width, name))
                 transcaps = TranscapTable(cell_path(folder, device, width, name, "_cm"), table)
                 self.cell_tables[(device, width)] = (table, transcaps)
+        self.gate_load = GateLoadTable(gate_load_path(folder, name), cells.gate_load)
+        self.amplifier = AmplifierRun(amplifier_path(folder, name), cells.digest())
+        self.wiring = wiring
+        typical = typical or self
         passive = self.tables["passive"]
-        self.resistor_scale = passive.resistance_per_um / typical_passive.resistance_per_um
+        self.resistor_scale = passive.resistance_per_um / typical.tables["passive"].resistance_per_um
         self.capacitance_per_um2 = passive.capacitance_per_um2
-        self.cout = ffloop.COUT * passive.capacitance_per_um2 / typical_passive.capacitance_per_um2 + OUTPUT_WIRE
-        self.unit = UNIT_CURRENT[name]
-        self.unit_scale = self.unit / UNIT_CURRENT["tt"]
+        self.cout = (ffloop.COUT * passive.capacitance_per_um2 / typical.tables["passive"].capacitance_per_um2
+                     + OUTPUT_WIRE)
+        self.units = {role: self.amplifier[f"unit_{role}"] for role in TAIL_NODES}
+        self.stage1_scale = self.amplifier["stage1_tail"] / typical.amplifier["stage1_tail"]
         self.cache = {}
 
     def table(self, kind, length, finger):
@@ -412,7 +761,7 @@ class Corner:
             entry = self.cell_tables.get((kind, width))
             if entry and any(abs(length - value) < 1e-6 for value in entry[0].lengths):
                 return entry
-        if any(abs(length - value) < 1e-6 for value in gmid.DEVICES[kind][1]):
+        if kind in gmid.DEVICES and any(abs(length - value) < 1e-6 for value in gmid.DEVICES[kind][1]):
             return self.tables[kind], None
         raise gmid.TableError(f"no {kind} table at W={finger:g} L={length:g} um")
 
@@ -477,193 +826,296 @@ class Evaluation:
     response: np.ndarray = None
 
 
-def evaluate(cells, design, corner, iload, freq=ffloop.FREQUENCIES):
-    if cells.cascoded:
-        raise CellError("the loop model has a diode replica at gate, and ldo_erramp now holds the replica's drain "
-                        "with XMrc; its figures would not describe the cell")
-    vin = corner.vin
-    ratio = cells.fold_ratio
-    ip = cells.stage2_units * corner.unit
-    tail1 = design.tail1 * corner.unit_scale
-    tail_ff2 = design.units_ff2 * corner.unit
-    tail_ff3 = design.units_ff3 * corner.unit
-    leg = cells.divider_leg * corner.resistor_scale
-    divider_current = ffloop.VOUT / (2 * leg)
-    devices = {}  # instance: (device, vds)
+class Bias:
+    """Devices of ldo_erramp biased one at a time, from the pass device back to stage 1."""
 
-    def size(name):
-        return cells.kind(name), cells.length(name)
+    def __init__(self, cells, design, corner, iload):
+        self.cells, self.design, self.corner, self.iload = cells, design, corner, iload
+        self.vin = corner.vin
+        self.tail1 = design.tail1 * corner.stage1_scale
+        self.tail_ff2 = design.units_ff2 * corner.units["ff2"]
+        self.tail_ff3 = design.units_ff3 * corner.units["ff3"]
+        self.ip = cells.stage2_units * corner.units["stage2"]
+        self.leg = cells.divider_leg * corner.resistor_scale
+        self.divider_current = ffloop.VOUT / (2 * self.leg)
+        unit = BIAS_UNIT[1]
+        self.widths = {"xm2": design.width2, "xmp2": cells.stage2_units * unit, "xmtf2": design.units_ff2 * unit,
+                       "xmtf3": design.units_ff3 * unit}
+        self.devices = {}  # instance: (device, vds)
 
-    def width(name):
-        return design.width2 if name == "xm2" else cells.width(name)
+    def width(self, name):
+        return self.widths.get(name, self.cells.width(name))
 
-    def finger(name):
-        return design.width2 if name == "xm2" else cells.erramp[name]["w"]
+    def finger(self, name):
+        return self.design.width2 if name == "xm2" else self.cells.erramp[name]["w"]
 
-    def by_current(name, vds, current):
-        device = corner.device(*size(name), vds, current, width(name), finger(name))
-        devices[name] = (device, vds)
+    def size(self, name):
+        return self.cells.kind(name), self.cells.length(name)
+
+    def by_current(self, name, vds, current):
+        device = self.corner.device(*self.size(name), vds, current, self.width(name), self.finger(name))
+        self.devices[name] = (device, vds)
         return device
 
-    def by_gate(name, vds, vgs):
-        device = corner.at_gate(*size(name), vds, vgs, width(name), finger(name))
-        devices[name] = (device, vds)
+    def by_gate(self, name, vds, vgs):
+        device = self.corner.at_gate(*self.size(name), vds, vgs, self.width(name), self.finger(name))
+        self.devices[name] = (device, vds)
         return device
 
-    def diode(name, current):
-        device = corner.diode(*size(name), current, width(name), finger(name))
-        devices[name] = (device, device.vgs)
+    def diode(self, name, current):
+        device = self.corner.diode(*self.size(name), current, self.width(name), self.finger(name))
+        self.devices[name] = (device, device.vgs)
         return device
 
-    # pass array and output node
-    point = corner.pass_point(cells.fingers, iload, vin, divider_current)
-    gmp_ro, po = ffloop.output_node(point, iload, corner.cout, divider_current)
-    gate = point.gate
-    below = vin - gate  # VSG and the source line drop
+    def source_above(self, name, reference, current):
+        """Common source of a PMOS pair whose device name carries current with its gate at reference."""
+        return reference + self.corner.device(*self.size(name), 0.3, current, self.width(name),
+                                              self.finger(name)).vgs
 
-    # ff3 pair, fold and its mirrors
-    fold_in = diode("xmna", tail_ff3 / 2)
-    diode("xmnb", tail_ff3 / 2)
-    fold_sink = by_gate("xmnao", gate, fold_in.vgs)
-    fold_copy = by_gate("xmnbo", 1.0, fold_in.vgs)
-    mirror_in = diode("xmpd", fold_copy.current)
-    fold_copy = by_gate("xmnbo", vin - mirror_in.vgs, fold_in.vgs)
-    fold_source = by_gate("xmpo", below, mirror_in.vgs)
-    ff3_source = VREF + corner.device(*size("xmf3a"), 0.3, tail_ff3 / 2, width("xmf3a"), finger("xmf3a")).vgs
-    ff3 = by_current("xmf3a", ff3_source - fold_in.vgs, tail_ff3 / 2)
-    by_current("xmf3b", ff3_source - fold_in.vgs, tail_ff3 / 2)
-    ff3_source = VREF + ff3.vgs
-    ff3_tail = by_current("xmtf3", vin - ff3_source, tail_ff3)
-    gmf3 = ff3.gm
+    def wiring(self, node):
+        return self.corner.wiring.total(node) if self.corner.wiring else 0.0
 
-    # gate node and stage 3
-    resistance = gate_resistance(design.gate_length, corner)
-    replica = corner.tables["pass"].replica(below)
-    replica_current = cells.replica_fingers * replica["id"]
-    replica_conductance = cells.replica_fingers * (replica["gm"] + replica["gds"])
-    stage3_current = below / resistance + replica_current + fold_source.current - fold_sink.current
-    if stage3_current <= 0:
+
+def bias_output(bias):
+    bias.point = bias.corner.pass_point(bias.cells.fingers, bias.iload, bias.vin, bias.divider_current)
+    bias.gmp_ro, bias.po = ffloop.output_node(bias.point, bias.iload, bias.corner.cout, bias.divider_current)
+    bias.gate = bias.point.gate
+    bias.below = bias.vin - bias.gate  # VSG and the source line drop
+
+
+def bias_fold(bias):
+    """ff3 pair, the fold and its mirrors."""
+    half = bias.tail_ff3 / 2
+    bias.fold_in = bias.diode("xmna", half)
+    bias.diode("xmnb", half)
+    bias.fold_sink = bias.by_gate("xmnao", bias.gate, bias.fold_in.vgs)
+    fold_copy = bias.by_gate("xmnbo", 1.0, bias.fold_in.vgs)
+    bias.mirror_in = bias.diode("xmpd", fold_copy.current)
+    bias.fold_copy = bias.by_gate("xmnbo", bias.vin - bias.mirror_in.vgs, bias.fold_in.vgs)
+    bias.fold_source = bias.by_gate("xmpo", bias.below, bias.mirror_in.vgs)
+    source = bias.source_above("xmf3a", VREF, half)
+    ff3 = bias.by_current("xmf3a", source - bias.fold_in.vgs, half)
+    bias.by_current("xmf3b", source - bias.fold_in.vgs, half)
+    bias.ff3, bias.ff3_source = ff3, VREF + ff3.vgs
+    bias.ff3_tail = bias.by_current("xmtf3", bias.vin - bias.ff3_source, bias.tail_ff3)
+
+
+def bias_gate(bias):
+    """Gate node: XR3, the replica chain from its sweep, the fold, and stage 3 taking the rest."""
+    bias.resistance = gate_resistance(bias.design.gate_length, bias.corner)
+    bias.load = bias.corner.gate_load.at(bias.gate)
+    bias.replica_current = float(bias.load["current"])
+    bias.stage3_current = (bias.below / bias.resistance + bias.replica_current + bias.fold_source.current
+                           - bias.fold_sink.current)
+    if bias.stage3_current <= 0:
         raise gmid.TableError("the ff3 fold alone holds the gate up; stage 3 would carry no current")
-    stage3 = by_current("xm3", gate, stage3_current)
-    g3 = 1 / resistance + replica_conductance + stage3.gds + fold_sink.gds + fold_source.gds
+    bias.stage3 = bias.by_current("xm3", bias.gate, bias.stage3_current)
+    bias.g3 = (1 / bias.resistance + float(bias.load["conductance"]) + bias.stage3.gds + bias.fold_sink.gds
+               + bias.fold_source.gds)
 
-    # n2, diode-loaded, with ff2
-    n2 = stage3.vgs
-    diode2 = by_gate("xmd2", n2, n2)
-    ff2_mirror_in = diode("xmf2la", tail_ff2 / 2)
-    ff2_mirror = by_gate("xmf2lb", n2, ff2_mirror_in.vgs)
-    ff2_source = VREF + corner.device(*size("xmf2b"), 0.3, tail_ff2 / 2, width("xmf2b"), finger("xmf2b")).vgs
-    ff2 = by_current("xmf2b", ff2_source - n2, tail_ff2 / 2)
-    ff2_source = VREF + ff2.vgs
-    by_current("xmf2a", ff2_source - ff2_mirror_in.vgs, tail_ff2 / 2)
-    ff2_tail = by_current("xmtf2", vin - ff2_source, tail_ff2)
-    stage2_current = ip + ff2.current - ff2_mirror.current - diode2.current
-    if stage2_current < 0.05 * ip:
-        raise gmid.TableError(f"stage 3 needs {stage3_current * 1e6:.0f} uA, past the ceiling of the n2 diode")
-    stage2 = by_current("xm2", n2, stage2_current)
-    load2 = by_current("xmp2", vin - n2, ip)
-    g2 = diode2.gm + diode2.gds + stage2.gds + load2.gds + ff2.gds + ff2_mirror.gds
-    c2 = (diode2.cgg + diode2.cdd + stage3.cgg + stage3.cgd * stage3.gm / g3 + stage2.cdd + load2.cdd + ff2.cdd
-          + ff2_mirror.cdd)
 
-    # stage 1 into n1
-    n1 = stage2.vgs
-    load1_in = diode("xml1a", tail1 / 2)
-    load1 = by_gate("xml1b", n1, load1_in.vgs)
-    stage1_source = VREF + corner.device(*size("xmi1b"), 0.3, tail1 / 2, width("xmi1b"), finger("xmi1b")).vgs
-    stage1 = by_current("xmi1b", stage1_source - n1, tail1 / 2)
-    stage1_source = VREF + stage1.vgs
-    stage1_in = by_current("xmi1a", stage1_source - load1_in.vgs, tail1 / 2)
-    stage1_tail = by_current("xmt1", vin - stage1_source, tail1)
-    g1 = stage1.gds + load1.gds
-    a2 = stage2.gm / g2
-    c1 = stage2.cgg + stage2.cgd * a2 + stage1.cdd + load1.cdd
+def bias_n2(bias):
+    """n2, diode-loaded, with ff2."""
+    n2 = bias.n2 = bias.stage3.vgs
+    bias.diode2 = bias.by_gate("xmd2", n2, n2)
+    half = bias.tail_ff2 / 2
+    bias.ff2_mirror_in = bias.diode("xmf2la", half)
+    bias.ff2_mirror = bias.by_gate("xmf2lb", n2, bias.ff2_mirror_in.vgs)
+    source = bias.source_above("xmf2b", VREF, half)
+    ff2 = bias.by_current("xmf2b", source - n2, half)
+    bias.ff2, bias.ff2_source = ff2, VREF + ff2.vgs
+    bias.by_current("xmf2a", bias.ff2_source - bias.ff2_mirror_in.vgs, half)
+    bias.ff2_tail = bias.by_current("xmtf2", bias.vin - bias.ff2_source, bias.tail_ff2)
+    bias.stage2_current = bias.ip + ff2.current - bias.ff2_mirror.current - bias.diode2.current
+    if bias.stage2_current < 0.05 * bias.ip:
+        raise gmid.TableError(f"stage 3 needs {bias.stage3_current * 1e6:.0f} uA, past the ceiling of the n2 diode")
+    bias.stage2 = bias.by_current("xm2", n2, bias.stage2_current)
+    bias.load2 = bias.by_current("xmp2", bias.vin - n2, bias.ip)
+    diode2, stage3 = bias.diode2, bias.stage3
+    bias.g2 = diode2.gm + diode2.gds + bias.stage2.gds + bias.load2.gds + ff2.gds + bias.ff2_mirror.gds
+    bias.c2 = (diode2.cgg + diode2.cdd + stage3.cgg + stage3.cgd * stage3.gm / bias.g3 + bias.stage2.cdd
+               + bias.load2.cdd + ff2.cdd + bias.ff2_mirror.cdd + bias.wiring("n2"))
 
-    # small-signal network of the cells as connected
+
+def bias_stage1(bias):
+    """Stage 1 into n1."""
+    n1 = bias.n1 = bias.stage2.vgs
+    half = bias.tail1 / 2
+    bias.load1_in = bias.diode("xml1a", half)
+    bias.load1 = bias.by_gate("xml1b", n1, bias.load1_in.vgs)
+    source = bias.source_above("xmi1b", VREF, half)
+    stage1 = bias.by_current("xmi1b", source - n1, half)
+    bias.stage1, bias.stage1_source = stage1, VREF + stage1.vgs
+    bias.stage1_in = bias.by_current("xmi1a", bias.stage1_source - bias.load1_in.vgs, half)
+    bias.stage1_tail = bias.by_current("xmt1", bias.vin - bias.stage1_source, bias.tail1)
+    bias.g1 = stage1.gds + bias.load1.gds
+    bias.a2 = bias.stage2.gm / bias.g2
+    bias.c1 = (bias.stage2.cgg + bias.stage2.cgd * bias.a2 + stage1.cdd + bias.load1.cdd + bias.wiring("n1")
+               + off_load(bias, "n1"))
+
+
+def off_load(bias, node):
+    """Capacitance on a node from the devices that the model does not bias (the n1 floor, a ceiling),
+    taken as off, which they are in regulation."""
+    key = ("off", node)
+    if key in bias.corner.cache:
+        return bias.corner.cache[key]
+    total = 0.0
+    for name in bias.cells.loads:
+        device = bias.cells.erramp[name]
+        terminals = device["nodes"][:3]
+        if node not in terminals:
+            continue
+        kind, length = device["model"], device["l"]
+        table, _ = bias.corner.table(kind, length, device["w"])
+        point = table.at_vgs(length, 0.6, 0.0)
+        width = device["w"] * device["m"]
+        total += width * float(point["cgg_w"] if terminals[1] == node else point["cdd_w"])
+    bias.corner.cache[key] = total
+    return total
+
+
+def stamp_gate_load(network, bias):
+    """The replica and its cascode at their sweep's operating point, the cascode with its body at vin."""
+    for name in bias.cells.gate_load:
+        drain, gate, source, body = bias.cells.erramp[name]["nodes"]
+        figure = {term: float(bias.load[f"{name}_{term}"]) for term in GATE_LOAD_TERMS}
+        if body == source:
+            network.mos(drain, gate, source, figure["gm"], figure["gds"], figure["cgg"] - figure["cgd"],
+                        figure["cgd"], figure["cdb"])
+            continue
+        network.mos(drain, gate, source, figure["gm"], figure["gds"], figure["cgs"], figure["cgd"], figure["cdb"],
+                    body=body, gmb=figure["gmbs"], csb=figure["csb"])
+        network.admittance(gate, body, capacitance=figure["cgg"] - figure["cgs"] - figure["cgd"])
+
+
+def build_network(bias):
+    """Small-signal network of the cells as connected, driven at fb."""
+    cells, point = bias.cells, bias.point
     network = ffloop.Network(AC_GROUNDS, "fb")
-    for name, (device, vds) in devices.items():
+    for name, (device, vds) in bias.devices.items():
         drain, gate_node, source, body = cells.erramp[name]["nodes"]
         if body != source:
             raise CellError(f"{name} has its body on {body}, not on its source")
         network.mos(drain, gate_node, source, device.gm, device.gds, device.cgg - device.cgd, device.cgd,
                     device.cdd - device.cgd, transcap(device, vds))
     resistor = cells.erramp["xr3"]["nodes"]
-    network.admittance(resistor[0], resistor[1], 1 / resistance)
-    drain, gate_node, source, _ = cells.erramp["xmrep"]["nodes"]
-    network.mos(drain, gate_node, source, cells.replica_fingers * replica["gm"],
-                cells.replica_fingers * replica["gds"], cells.replica_fingers * replica["cgg"], 0.0, 0.0)
+    network.admittance(resistor[0], resistor[1], 1 / bias.resistance)
+    stamp_gate_load(network, bias)
     network.admittance("gate", "vss", capacitance=GATE_WIRE)
     network.admittance("vref", "vss", 1 / REFERENCE_RESISTANCE)
     network.mos("pass_drain", "gate", "pass_source", point.gmp, point.gds, point.cgg - point.cgd, point.cgd,
                 point.cdd - point.cgd)
     network.admittance("pass_source", "vin", 1 / ffloop.SOURCE_LINE)
     network.admittance("pass_drain", "vout", 1 / ffloop.DRAIN_LINE)
-    network.admittance("vout", "vss", (iload + divider_current) / ffloop.VOUT)
+    network.admittance("vout", "vss", (bias.iload + bias.divider_current) / ffloop.VOUT)
     network.admittance("vout", "voutc", 1 / OUTPUT_WIRE_RESISTANCE)
-    network.admittance("voutc", "vss", capacitance=corner.cout)
+    network.admittance("voutc", "vss", capacitance=bias.corner.cout)
+    for node in [name for name in network.names if name not in ("pass_drain", "pass_source", "vout", "voutc")]:
+        network.admittance(node, "vss", capacitance=off_load(bias, node))
+    if bias.corner.wiring:
+        bias.corner.wiring.stamp(network)
+    return network
 
-    # divider, loaded by the input devices on fb, whose sources move by half the input
-    tap = sum((device.cgg + device.cgd) / 2 for name, (device, _) in devices.items()
-              if cells.erramp[name]["nodes"][1] == "fb")
-    bypass = design.bypass_side ** 2 * corner.capacitance_per_um2
-    beta, divider_zero, divider_pole = ffloop.divider_feedback(leg, leg, bypass, tap)
-    loop = ffloop.NetworkLoop(network, "vout", leg, leg, bypass)
 
-    # reduced figures of the three paths
-    cg = (point.cgg + cells.replica_fingers * replica["cgg"] + stage3.cdd + fold_sink.cdd + fold_source.cdd
-          + GATE_WIRE)
-    a1 = stage1.gm / g1
-    a3 = stage3.gm / g3
-    stage1_transcap = transcap(stage1, stage1_source - n1)
-    mirror_ratio = stage3.gm / g2
-    gbw1 = stage1.gm / (2 * math.pi * c1)
-    mirror_pole = mirror_in.gm / (2 * math.pi * (mirror_in.cgg + fold_source.cgg + mirror_in.cdd + fold_copy.cdd))
-    fold_pole = fold_in.gm / (2 * math.pi * (fold_in.cgg + fold_sink.cgg + fold_in.cdd + ff3.cdd))
-    reference_load = sum((device.cgg + device.cgd) / 2 for name, (device, _) in devices.items()
-                         if cells.erramp[name]["nodes"][1] == "vref")
-    ff3_copy = devices["xmf3b"][0]
-    step_poles = dict(
-        reference_pole=1 / (2 * math.pi * REFERENCE_RESISTANCE * reference_load),
-        input_mirror_pole=load1_in.gm / (2 * math.pi * (load1_in.cgg + load1.cgg + load1_in.cdd + stage1_in.cdd)),
-        ff2_mirror_pole=ff2_mirror_in.gm / (2 * math.pi * (ff2_mirror_in.cgg + ff2_mirror.cgg + ff2_mirror_in.cdd
-                                                           + devices["xmf2a"][0].cdd)),
-        fold_pole=fold_pole,
-        copy_pole=fold_in.gm / (2 * math.pi * (fold_in.cgg + fold_copy.cgg + fold_in.cdd + ff3_copy.cdd)),
-        mirror_pole=mirror_pole)
+def input_load(bias, node):
+    """Capacitance that the input devices put on fb or vref, whose sources move by half the input."""
+    return sum((device.cgg + device.cgd) / 2 for name, (device, _) in bias.devices.items()
+               if bias.cells.erramp[name]["nodes"][1] == node) + bias.wiring(node)
 
-    headroom = {
-        "stage 1 tail": vin - stage1_source - stage1_tail.vdsat,
-        "stage 1 pair": stage1_source - n1 - stage1.vdsat,
-        "stage 1 mirror": n1 - load1.vdsat,
-        "stage 2": n2 - stage2.vdsat,
-        "stage 2 source": vin - n2 - load2.vdsat,
-        "ff2 pair": ff2_source - n2 - ff2.vdsat,
-        "ff2 mirror": n2 - ff2_mirror.vdsat,
-        "ff2 tail": vin - ff2_source - ff2_tail.vdsat,
-        "ff3 pair": ff3_source - fold_in.vgs - ff3.vdsat,
-        "ff3 tail": vin - ff3_source - ff3_tail.vdsat,
-        "stage 3": gate - stage3.vdsat,
-        "ff3 sink": gate - fold_sink.vdsat,
-        "ff3 source": below - fold_source.vdsat,
+
+def gate_load_capacitance(cells, load):
+    """Capacitance of the replica chain at gate: the replica's gate and the cascode's drain."""
+    total = load["xmrep_cgg"]
+    if cells.cascode:
+        total = total + load[f"{cells.cascode}_cgd"] + load[f"{cells.cascode}_cdb"]
+    return total
+
+
+def step_poles(bias):
+    """Poles on the way from fb to n1, n2 and gate, for the behavioural step."""
+    fold_in, ff3_copy, devices = bias.fold_in, bias.devices["xmf3b"][0], bias.devices
+    mirror_in, load1_in, ff2_in = bias.mirror_in, bias.load1_in, bias.ff2_mirror_in
+    bias.mirror_pole = mirror_in.gm / (2 * math.pi * (mirror_in.cgg + bias.fold_source.cgg + mirror_in.cdd
+                                                      + bias.fold_copy.cdd))
+    bias.fold_pole = fold_in.gm / (2 * math.pi * (fold_in.cgg + bias.fold_sink.cgg + fold_in.cdd + bias.ff3.cdd))
+    return dict(
+        reference_pole=1 / (2 * math.pi * REFERENCE_RESISTANCE * input_load(bias, "vref")),
+        input_mirror_pole=load1_in.gm / (2 * math.pi * (load1_in.cgg + bias.load1.cgg + load1_in.cdd
+                                                        + bias.stage1_in.cdd)),
+        ff2_mirror_pole=ff2_in.gm / (2 * math.pi * (ff2_in.cgg + bias.ff2_mirror.cgg + ff2_in.cdd
+                                                    + devices["xmf2a"][0].cdd)),
+        fold_pole=bias.fold_pole,
+        copy_pole=fold_in.gm / (2 * math.pi * (fold_in.cgg + bias.fold_copy.cgg + fold_in.cdd + ff3_copy.cdd)),
+        mirror_pole=bias.mirror_pole)
+
+
+def headroom(bias):
+    vin, gate, n1, n2 = bias.vin, bias.gate, bias.n1, bias.n2
+    return {
+        "stage 1 tail": vin - bias.stage1_source - bias.stage1_tail.vdsat,
+        "stage 1 pair": bias.stage1_source - n1 - bias.stage1.vdsat,
+        "stage 1 mirror": n1 - bias.load1.vdsat,
+        "stage 2": n2 - bias.stage2.vdsat,
+        "stage 2 source": vin - n2 - bias.load2.vdsat,
+        "ff2 pair": bias.ff2_source - n2 - bias.ff2.vdsat,
+        "ff2 mirror": n2 - bias.ff2_mirror.vdsat,
+        "ff2 tail": vin - bias.ff2_source - bias.ff2_tail.vdsat,
+        "ff3 pair": bias.ff3_source - bias.fold_in.vgs - bias.ff3.vdsat,
+        "ff3 tail": vin - bias.ff3_source - bias.ff3_tail.vdsat,
+        "stage 3": gate - bias.stage3.vdsat,
+        "ff3 sink": gate - bias.fold_sink.vdsat,
+        "ff3 source": bias.below - bias.fold_source.vdsat,
     }
 
-    values = dict(vin=vin, vsg=below, gate=gate, gmp=point.gmp, gmp_ro=gmp_ro, po=po, cg=cg, r3=1 / g3,
-                  gate_resistance=resistance, replica_current=replica_current,
-                  effective_ratio=point.current / replica_current, stage3_current=stage3_current,
-                  stage2_current=stage2_current, diode_current=diode2.current, gm1=stage1.gm, gm2=stage2.gm,
-                  gm3=stage3.gm, gm_diode=diode2.gm, gmf2=ff2.gm, gmf3=gmf3, mirror_ratio=mirror_ratio,
-                  a1=a1, a2=a2, a3=a3, af2=ff2.gm / g2, af3=ratio * gmf3 / g3, p1=g1 / (2 * math.pi * c1),
-                  p2=g2 / (2 * math.pi * c2), p3=g3 / (2 * math.pi * cg), c1=c1, c2=c2, r1=1 / g1, g2=g2,
-                  n1=n1, n2=n2, gbw1=gbw1, mirror_pole=mirror_pole, fold_pole=fold_pole,
-                  lag_zero=ffloop.diode_lag_zero(gbw1, stage2.gm, mirror_ratio, ratio, gmf3, ff2.gm),
-                  stage1_zero=stage1.gm / (2 * math.pi * stage1_transcap) if stage1_transcap else math.inf,
-                  divider_zero=divider_zero, divider_pole=divider_pole, tap=tap, bypass=bypass, leg=leg,
-                  cout=corner.cout, tail1=tail1, tail_ff2=tail_ff2, tail_ff3=tail_ff3, ip=ip,
-                  step_poles=step_poles, transcap1=stage1_transcap, n2_conductance=g2 - diode2.gm - diode2.gds,
-                  gate_conductance=stage3.gds + fold_sink.gds + fold_source.gds,
-                  quiescent=(BIAS_CURRENT + tail1 + tail_ff2 + tail_ff3 + ip + fold_copy.current
-                             + below / resistance + replica_current + fold_source.current + divider_current))
-    result = Evaluation(corner.name, iload, loop, values, headroom, freq=freq)
+
+def figures(bias):
+    """Reduced figures of the three paths, and what the behavioural step needs."""
+    point, stage1, stage2, stage3, ff2 = bias.point, bias.stage1, bias.stage2, bias.stage3, bias.ff2
+    poles = step_poles(bias)
+    cg = (point.cgg + float(gate_load_capacitance(bias.cells, bias.load)) + stage3.cdd + bias.fold_sink.cdd
+          + bias.fold_source.cdd + GATE_WIRE + bias.wiring("gate") + off_load(bias, "gate"))
+    g1, g2, g3 = bias.g1, bias.g2, bias.g3
+    stage1_transcap = transcap(stage1, bias.stage1_source - bias.n1)
+    mirror_ratio = stage3.gm / g2
+    gbw1 = stage1.gm / (2 * math.pi * bias.c1)
+    tap = input_load(bias, "fb")
+    bypass = bias.design.bypass_side ** 2 * bias.corner.capacitance_per_um2
+    _, divider_zero, divider_pole = ffloop.divider_feedback(bias.leg, bias.leg, bypass, tap)
+    window = bias.corner.amplifier
+    return dict(
+        vin=bias.vin, vsg=bias.below, gate=bias.gate, gmp=point.gmp, gmp_ro=bias.gmp_ro, po=bias.po, cg=cg,
+        r3=1 / g3, gate_resistance=bias.resistance, replica_current=bias.replica_current,
+        effective_ratio=point.current / bias.replica_current, stage3_current=bias.stage3_current,
+        stage2_current=bias.stage2_current, diode_current=bias.diode2.current, gm1=stage1.gm, gm2=stage2.gm,
+        gm3=stage3.gm, gm_diode=bias.diode2.gm, gmf2=ff2.gm, gmf3=bias.ff3.gm, mirror_ratio=mirror_ratio,
+        a1=stage1.gm / g1, a2=bias.a2, a3=stage3.gm / g3, af2=ff2.gm / g2, af3=bias.cells.fold_ratio * bias.ff3.gm / g3,
+        p1=g1 / (2 * math.pi * bias.c1), p2=g2 / (2 * math.pi * bias.c2), p3=g3 / (2 * math.pi * cg), c1=bias.c1,
+        c2=bias.c2, r1=1 / g1, g2=g2, n1=bias.n1, n2=bias.n2, gbw1=gbw1, mirror_pole=bias.mirror_pole,
+        fold_pole=bias.fold_pole, n1_floor=window["n1_floor"], n1_ceiling=window["n1_ceiling"],
+        lag_zero=ffloop.diode_lag_zero(gbw1, stage2.gm, mirror_ratio, bias.cells.fold_ratio, bias.ff3.gm, ff2.gm),
+        stage1_zero=stage1.gm / (2 * math.pi * stage1_transcap) if stage1_transcap else math.inf,
+        divider_zero=divider_zero, divider_pole=divider_pole, tap=tap, bypass=bypass, leg=bias.leg,
+        cout=bias.corner.cout, tail1=bias.tail1, tail_ff2=bias.tail_ff2, tail_ff3=bias.tail_ff3, ip=bias.ip,
+        step_poles=poles, transcap1=stage1_transcap,
+        n2_conductance=g2 - bias.diode2.gm - bias.diode2.gds - stage2.gds,
+        fold_devices={"xmpo": bias.fold_source, "xmnao": bias.fold_sink},
+        quiescent=(BIAS_CURRENT + bias.tail1 + bias.tail_ff2 + bias.tail_ff3 + bias.ip + bias.fold_copy.current
+                   + bias.below / bias.resistance + bias.replica_current + bias.fold_source.current
+                   + bias.divider_current))
+
+
+def evaluate(cells, design, corner, iload, freq=ffloop.FREQUENCIES):
+    bias = Bias(cells, design, corner, iload)
+    bias_output(bias)
+    bias_fold(bias)
+    bias_gate(bias)
+    bias_n2(bias)
+    bias_stage1(bias)
+    values = figures(bias)
+    bypass = values["bypass"]
+    loop = ffloop.NetworkLoop(build_network(bias), "vout", bias.leg, bias.leg, bypass)
+    result = Evaluation(corner.name, iload, loop, values, headroom(bias), freq=freq)
     if freq is None:
         return result
     try:
@@ -675,9 +1127,10 @@ def evaluate(cells, design, corner, iload, freq=ffloop.FREQUENCIES):
         return result
 
     # the gate pole with the pass device's Miller gain at crossover
-    output = point.gmp / gmp_ro + 2j * math.pi * result.fc * corner.cout
-    values["cg"] = cg + point.cgd * point.gmp / abs(output)
-    values["p3"] = g3 / (2 * math.pi * values["cg"])
+    point = bias.point
+    output = point.gmp / bias.gmp_ro + 2j * math.pi * result.fc * corner.cout
+    values["cg"] = values["cg"] + point.cgd * point.gmp / abs(output)
+    values["p3"] = bias.g3 / (2 * math.pi * values["cg"])
     return result
 
 
@@ -740,10 +1193,14 @@ def output_impedance_peak(result):
 # SEARCH
 
 class Search:
-    def __init__(self, folder, cells, freq=ffloop.FREQUENCIES):
-        typical = gmid.load_tables(folder, "tt")["passive"]
-        self.corners = {name: Corner(name, folder, typical, cells) for name in gmid.CORNERS}
+    def __init__(self, folder, cells, freq=ffloop.FREQUENCIES, wiring=None):
+        """wiring holds the extracted core's capacitances for each corner that has them."""
+        wiring = wiring or {}
+        typical = Corner("tt", folder, None, cells, wiring.get("tt"))
+        self.corners = {name: typical if name == "tt" else Corner(name, folder, typical, cells, wiring.get(name))
+                        for name in gmid.CORNERS}
         self.cells = cells
+        self.drawn = cells.drawn(typical.amplifier["stage1_tail"])
         self.freq = freq
         self.count = 0
 
@@ -777,47 +1234,76 @@ def grid():
     return [Design(**dict(zip(names, values))) for values in itertools.product(*(OPTIONS[name] for name in names))]
 
 
+
+
 # BEHAVIOURAL STEP
 
 GRID_STEP = 0.002
 
 
+def step_curves(cells, design, corner):
+    """Stage 2 and stage 3 currents on their input voltage, one row for each drain voltage of their
+    tables, and the n2 diode's current."""
+    axis = np.arange(0.0, gmid.VGS_STOP + GRID_STEP / 2, GRID_STEP)
+    stage2_table = corner.table("nfet_01v8", cells.length("xm2"), design.width2)[0]
+    stage3_table = corner.table("nfet_01v8", cells.length("xm3"), cells.erramp["xm3"]["w"])[0]
+    drains = np.array(stage2_table.drain_voltages)
+    stage2 = np.array([design.width2 * stage2_table.at_vgs(cells.length("xm2"), vds, axis)["id_w"]
+                       for vds in drains])
+    stage3 = np.array([cells.width("xm3") * stage3_table.at_vgs(cells.length("xm3"), vds, axis)["id_w"]
+                       for vds in stage3_table.drain_voltages])
+    diode_table = corner.table("nfet_01v8", cells.length("xmd2"), cells.erramp["xmd2"]["w"])[0]
+    diode = np.array([float(diode_table.at_vgs(cells.length("xmd2"), max(vgs, 0.05), vgs)["id_w"])
+                      for vgs in axis]) * cells.width("xmd2")
+    return axis, (drains, stage2), (np.array(stage3_table.drain_voltages), stage3), diode
+
+
+def fold_shares(cells, corner, values, axis):
+    """Quiescent output currents of the fold on gate, and the share of each left as gate moves on the
+    VSG axis: XMpo sees VSD = VSG, XMnao sees VDS = gate, each at its gate voltage at rest."""
+    found = {}
+    for name, label, drain in (("xmpo", "source", axis), ("xmnao", "sink", corner.vin - axis)):
+        device = values["fold_devices"][name]
+        table = corner.table(device.kind, device.length, cells.erramp[name]["w"])[0]
+        grid = [0.0] + list(table.drain_voltages)
+        currents = [0.0] + [float(table.at_vgs(device.length, vds, device.vgs)["id_w"]) for vds in grid[1:]]
+        rest = np.interp(values["vsg"] if name == "xmpo" else values["gate"], grid, currents)
+        found[f"fold_{label}"] = device.current
+        found[f"{label}_share"] = np.interp(drain, grid, currents) / rest
+    return found
+
+
 def step_circuit(cells, design, corner):
     light = evaluate(cells, design, corner, LOADS[0])
     values = light.values
-    tables = corner.tables
     vin = corner.vin
-    axis = np.arange(0.0, gmid.VGS_STOP + GRID_STEP / 2, GRID_STEP)
-    gate = values["gate"]
-    nfet = corner.table("nfet_01v8", cells.length("xm2"), design.width2)[0]
-    stage2_current = design.width2 * nfet.at_vgs(cells.length("xm2"), values["n2"], axis)["id_w"]
-    stage3_table = corner.table("nfet_01v8", cells.length("xm3"), cells.erramp["xm3"]["w"])[0]
-    stage3_current = cells.width("xm3") * stage3_table.at_vgs(cells.length("xm3"), gate, axis)["id_w"]
-    diode_table = corner.table("nfet_01v8", cells.length("xmd2"), cells.erramp["xmd2"]["w"])[0]
-    diode_current = np.array([float(diode_table.at_vgs(cells.length("xmd2"), max(vgs, 0.05), vgs)["id_w"])
-                              for vgs in axis]) * cells.width("xmd2")
-    passing = tables["pass"]
-    vsd_quiescent = vin - ffloop.VOUT
-    pass_cgg = cells.fingers * passing.finger(axis, vsd_quiescent)["cgg"]
-    replica = passing.replica(axis)
+    axis, (stage2_drain, stage2_current), (stage3_drain, stage3_current), diode_current = step_curves(
+        cells, design, corner)
+
+    # gate node on the VSG axis, the replica chain from its sweep
+    passing = corner.tables["pass"]
+    pass_cgg = cells.fingers * passing.finger(axis, vin - ffloop.VOUT)["cgg"]
+    chain = corner.gate_load.at(np.clip(vin - axis, 0.0, vin))
     light_pass = corner.pass_point(cells.fingers, LOADS[0], vin, ffloop.VOUT / (2 * values["leg"]))
-    other = values["cg"] - light_pass.cgg - cells.replica_fingers * passing.replica(values["vsg"])["cgg"]
+    other = (values["cg"] - light_pass.cgg
+             - float(gate_load_capacitance(cells, corner.gate_load.at(values["gate"]))))
+
     circuit = ffloop.StepCircuit(
         vin=vin, cout=corner.cout, esr=OUTPUT_WIRE_RESISTANCE,
         upper=values["leg"], lower=values["leg"], bypass=values["bypass"], tap=values["tap"],
         tail1=values["tail1"], gm1=values["gm1"], transcap1=values["transcap1"], r1=values["r1"], c1=values["c1"],
-        n1_quiescent=values["n1"],
-        stage2_axis=axis, stage2_current=stage2_current, n2_quiescent=values["n2"],
+        n1_quiescent=values["n1"], n1_floor=values["n1_floor"], n1_ceiling=values["n1_ceiling"],
+        stage2_axis=axis, stage2_drain=stage2_drain, stage2_current=stage2_current, n2_quiescent=values["n2"],
         diode_axis=axis, diode_current=diode_current, c2=values["c2"], n2_conductance=values["n2_conductance"],
         tail_ff2=values["tail_ff2"], gmf2=values["gmf2"],
-        stage3_axis=axis, stage3_current=stage3_current, tail_ff3=values["tail_ff3"],
+        stage3_axis=axis, stage3_drain=stage3_drain, stage3_current=stage3_current, tail_ff3=values["tail_ff3"],
         ff3_range=values["tail_ff3"] / values["gmf3"], ratio=cells.fold_ratio, **values["step_poles"],
-        gate_resistance=values["gate_resistance"], gate_conductance=values["gate_conductance"],
-        gate_axis=axis, replica_current=cells.replica_fingers * replica["id"],
-        gate_capacitance=pass_cgg + cells.replica_fingers * replica["cgg"] + other,
+        gate_resistance=values["gate_resistance"], **fold_shares(cells, corner, values, axis),
+        gate_axis=axis, replica_current=chain["current"],
+        gate_capacitance=pass_cgg + gate_load_capacitance(cells, chain) + other,
         pass_vsd=np.array(gmid.PASS_VSD),
         pass_current=np.array([cells.fingers * passing.finger(axis, vsd)["id"] for vsd in gmid.PASS_VSD]))
-    return circuit, gate
+    return circuit, values["gate"]
 
 
 def behavioural_steps(cells, design, search):
@@ -839,11 +1325,10 @@ def step_misses(steps):
 
 # REPORT
 
-def describe(design, cells):
-    tt_unit = UNIT_CURRENT["tt"]
+def describe(design, cells, unit):
     return (f"stage 1 tail {design.tail1 * 1e6:.3g} uA, XM2 W {design.width2:g} L {cells.length('xm2'):g}, "
-            f"ff2 tail {design.units_ff2} units ({design.units_ff2 * tt_unit * 1e6:.0f} uA), "
-            f"ff3 tail {design.units_ff3} units ({design.units_ff3 * tt_unit * 1e6:.0f} uA), "
+            f"ff2 tail {design.units_ff2} units ({design.units_ff2 * unit * 1e6:.0f} uA), "
+            f"ff3 tail {design.units_ff3} units ({design.units_ff3 * unit * 1e6:.0f} uA), "
             f"XR3 l {design.gate_length:g} um, bypass {design.bypass_side:g} x {design.bypass_side:g} um")
 
 
@@ -866,9 +1351,9 @@ def condition_table(evaluations):
 
 
 def stage_table(evaluations):
-    lines = [f"{'corner':8} {'load':>6} {'I3 uA':>6} {'Id2 uA':>6} {'I2 uA':>6} {'gm1 uS':>7} {'C1 pF':>6} "
-             f"{'gm2 uS':>7} {'gmd2 uS':>7} {'gm3 uS':>7} {'gmf2 uS':>7} {'gmf3 uS':>7} {'fold MHz':>8} "
-             f"{'mirr MHz':>8} {'s1 z MHz':>8} {'div z/p MHz':>12}"]
+    lines = [f"{'corner':8} {'load':>6} {'I3 uA':>6} {'Id2 uA':>6} {'I2 uA':>6} {'Irep uA':>7} {'gm1 uS':>7} "
+             f"{'C1 pF':>6} {'gm2 uS':>7} {'gmd2 uS':>7} {'gm3 uS':>7} {'gmf2 uS':>7} {'gmf3 uS':>7} "
+             f"{'fold MHz':>8} {'mirr MHz':>8} {'s1 z MHz':>8} {'div z/p MHz':>12}"]
     for result in evaluations:
         if result.error:
             continue
@@ -876,19 +1361,21 @@ def stage_table(evaluations):
         lines.append(
             f"{result.corner:8} {result.iload * 1e3:5.1f}m {values['stage3_current'] * 1e6:6.1f} "
             f"{values['diode_current'] * 1e6:6.2f} {values['stage2_current'] * 1e6:6.1f} "
-            f"{values['gm1'] * 1e6:7.2f} {values['c1'] * 1e12:6.3f} {values['gm2'] * 1e6:7.1f} "
-            f"{values['gm_diode'] * 1e6:7.1f} {values['gm3'] * 1e6:7.1f} {values['gmf2'] * 1e6:7.1f} "
-            f"{values['gmf3'] * 1e6:7.1f} {values['fold_pole'] / 1e6:8.0f} {values['mirror_pole'] / 1e6:8.0f} "
-            f"{values['stage1_zero'] / 1e6:7.2f} "
+            f"{values['replica_current'] * 1e6:7.2f} {values['gm1'] * 1e6:7.2f} {values['c1'] * 1e12:6.3f} "
+            f"{values['gm2'] * 1e6:7.1f} {values['gm_diode'] * 1e6:7.1f} {values['gm3'] * 1e6:7.1f} "
+            f"{values['gmf2'] * 1e6:7.1f} {values['gmf3'] * 1e6:7.1f} {values['fold_pole'] / 1e6:8.0f} "
+            f"{values['mirror_pole'] / 1e6:8.0f} {values['stage1_zero'] / 1e6:7.2f} "
             f"{values['divider_zero'] / 1e6:5.1f}/{values['divider_pole'] / 1e6:<6.1f}")
     return "\n".join(lines)
 
 
 def step_table(steps):
-    lines = [f"{'corner':8} {'ff3 range mV':>12} {'undershoot mV':>13} {'overshoot mV':>12} {'settle us':>9}"]
+    lines = [f"{'corner':8} {'n1 V':>6} {'window V':>12} {'ff3 range mV':>12} {'undershoot mV':>13} "
+             f"{'overshoot mV':>12} {'settle us':>9}"]
     for name, (circuit, step) in steps.items():
-        lines.append(f"{name:8} {circuit.ff3_range * 1e3:12.0f} {step.undershoot_mv:13.0f} "
-                     f"{step.overshoot_mv:12.0f} {step.settle_us:9.2f}")
+        lines.append(f"{name:8} {circuit.n1_quiescent:6.3f} {circuit.n1_floor:5.3f}..{circuit.n1_ceiling:5.3f} "
+                     f"{circuit.ff3_range * 1e3:12.0f} {step.undershoot_mv:13.1f} {step.overshoot_mv:12.1f} "
+                     f"{step.settle_us:9.2f}")
     if not steps:
         lines.append("behavioural step not run")
     return "\n".join(lines)
@@ -897,9 +1384,16 @@ def step_table(steps):
 def report(search, design, evaluations, steps, found):
     cells = search.cells
     quiescent = search.quiescent(design)
-    print(describe(design, cells))
-    print(f"fixed: {cells.fingers} pass fingers, replica {cells.replica_fingers} finger, "
+    unit = search.corners["tt"].units["ff3"]
+    print(describe(design, cells, unit))
+    cascode = f", drain through {cells.erramp[cells.cascode]['name']}" if cells.cascode else ", diode-connected"
+    print(f"fixed: {cells.fingers} pass fingers, replica {cells.replica_width:g} um{cascode}, "
           f"K {cells.mirror_ratio:g} drawn, B {cells.fold_ratio:g}, XMp2 {cells.stage2_units} units")
+    if cells.loads:
+        print(f"unbiased, taken as off loads: {', '.join(cells.erramp[name]['name'] for name in cells.loads)}")
+    if cells.unmodelled:
+        print(f"not modelled, no table of their kind: "
+              f"{', '.join(cells.erramp[name]['name'] for name in cells.unmodelled)}")
     print()
     print(condition_table(evaluations))
     print()
@@ -918,8 +1412,9 @@ def report(search, design, evaluations, steps, found):
         print("meets every target of the plan in the model")
 
 
-def run_search(folder, cells, samples, seed, finalists):
-    search = Search(folder, cells, SEARCH_FREQUENCIES)
+def run_search(folder, cells, samples, seed, finalists, wiring=None):
+    search = Search(folder, cells, SEARCH_FREQUENCIES, wiring)
+    unit = search.corners["tt"].units["ff3"]
     designs = grid()
     total = len(designs)
     if samples < total:
@@ -941,37 +1436,261 @@ def run_search(folder, cells, samples, seed, finalists):
         found.update(step_misses(steps))
         worst = max((max(step.undershoot_mv, step.overshoot_mv) for _, step in steps.values()), default=math.inf)
         entries.append(((sum(found.values()), len(found), worst), design, evaluations, steps, found))
-        print(f"  worst step {worst:4.0f} mV, {len(found)} misses: {describe(design, cells)}")
+        print(f"  worst step {worst:4.0f} mV, {len(found)} misses: {describe(design, cells, unit)}")
     entries.sort(key=lambda entry: entry[0])
     _, design, evaluations, steps, found = entries[0]
     print()
     print("KEPT CANDIDATE: meets every target of the model" if not found
           else "NO CANDIDATE MEETS EVERY TARGET OF THE MODEL. The best found:")
     report(search, design, evaluations, steps, found)
-    if design != cells.design:
+    if design != search.drawn:
         print()
-        print(f"the cells as drawn: {describe(cells.design, cells)}")
+        print(f"the cells as drawn: {describe(search.drawn, cells, unit)}")
     return not found
 
 
-def run_check(folder, cells):
-    """The model of the cells as drawn. It reports the plan's targets that the model misses, and
-    fails only when it cannot run."""
-    search = Search(folder, cells)
-    design = cells.design
+# TRANSISTOR BENCHES
+# signoff runs the Tian-method stability bench and the loadstep bench on the extracted core at each
+# corner's own supply and temperature. Their figures are read from values.csv, by the rows that take
+# them in the sign-off configuration.
+
+CONFIG = "signoff/ldo.toml"
+BENCH_LOADS = ["100u", "1m", "5m"]
+MARGIN_AGREEMENT = 3.0  # deg
+STEP_AGREEMENT = 0.10  # of the bench's figure
+EXTRACTED_CORE = "* ldo_core, extracted by"
+FIGURES = {"pm": "stability.pm_deg", "undershoot": "loadstep.undershoot_mv", "overshoot": "loadstep.overshoot_mv"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def load_key(iload):
+    """A load in uA, rounded so that the model's loads and the benches' meet."""
+    return None if iload is None else round(iload * 1e6, 3)
+
+
+def si_value(text):
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise BenchError(f"unparsed value {text!r}") from None
+
+
+def row_name(figure, root=ROOT):
+    """The row of the sign-off configuration that takes a figure, stretch rows left aside."""
+    names = []
+    for path in (os.path.join(root, CONFIG), os.path.join(root, "signoff", "ldo.limits.toml")):
+        if not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+        with open(path, "rb") as handle:
+            try:
+                rows = tomllib.load(handle).get("spec", [])
+            except tomllib.TOMLDecodeError as error:
+                raise BenchError(f"{path}: {error}") from None
+        names += [row["name"] for row in rows if row.get("figure") == figure and not row.get("stretch")]
+    if len(names) != 1:
+        raise BenchError(f"{len(names)} rows take {figure}, not one")
+    return names[0]
+
+
+def read_values(path):
+    """Rows of a values.csv as (row, corner, settings, value)."""
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise BenchError(f"{path}: header {lines[0] if lines else 'missing'}")
+    found = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line:
+            continue
+        words = line[1].split() if len(line) == len(lines[0]) else []
+        settings = dict(word.partition("=")[::2] for word in words[1:])
+        if not words or any(not key or not value for key, value in settings.items()) or len(settings) != len(words) - 1:
+            raise BenchError(f"{path}, line {number}: unparsed {','.join(line)}")
+        try:
+            value = float(line[2])
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: unparsed value {line[2]!r}") from None
+        found.append((line[0], words[0], settings, value))
+    return found
+
+
+def bench_figure(values, row, corner_name, vdd, temp, iload=None):
+    """The one figure of a row at a corner, supply, temperature and load."""
+    matches = []
+    for name, where, settings, value in values:
+        if name != row or where != corner_name or set(settings) - {"vdd", "temp", "iload"}:
+            continue
+        point = [si_value(settings.get(key, "nan")) for key in ("vdd", "temp")]
+        if abs(point[0] - vdd) > 1e-6 or abs(point[1] - temp) > 1e-6:
+            continue
+        if iload is not None and abs(si_value(settings.get("iload", "nan")) - iload) > 1e-9:
+            continue
+        matches.append(value)
+    label = f"{row} at {corner_name}, {vdd:g} V, {temp:g} C" + (f", {iload * 1e3:g} mA" if iload is not None else "")
+    if len(matches) != 1:
+        raise BenchError(f"{len(matches)} figures of {label}")
+    if not math.isfinite(matches[0]):
+        raise BenchError(f"{label} is {matches[0]}")
+    return matches[0]
+
+
+def bench_folder(root, bench, corner_name):
+    return os.path.join(root, f"{bench}_{corner_name}")
+
+
+def extracted_netlist(folder, bench):
+    """The cells.spice of a bench's runs, each of which must hold the extracted core."""
+    paths = sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "cells.spice")))
+    if not paths:
+        raise BenchError(f"no run of {bench} under {folder}")
+    for path in paths:
+        with open(path) as handle:
+            if EXTRACTED_CORE not in handle.read():
+                raise BenchError(f"{path} does not hold the extracted ldo_core")
+    return paths[0]
+
+
+def run_benches(root, signoff, jobs):
+    """Runs both benches at each corner, and returns what could not run."""
+    failures = []
+    for corner_name in gmid.CORNERS:
+        vdd, temp = corners.CORNERS[corner_name][4:6]
+        for bench in ("stability", "loadstep"):
+            folder = bench_folder(root, bench, corner_name)
+            command = [signoff, "sim", CONFIG, bench, "--corner", corner_name, "--at", f"vdd={vdd:g}",
+                       "--at", f"temp={temp:g}", "--out", folder, "-j", str(jobs)]
+            if bench == "stability":
+                command += ["--at", "iload=" + ",".join(BENCH_LOADS)]
+            print("running " + " ".join(command), flush=True)
+            try:
+                result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            except OSError as error:
+                failures.append(f"{bench} at {corner_name} did not start ({error})")
+                continue
+            with open(folder + ".log", "w") as handle:
+                handle.write(result.stdout + result.stderr)
+            if result.returncode != 0:
+                failures.append(f"{bench} at {corner_name}: signoff sim ended with {result.returncode} "
+                                f"(see {folder}.log)")
+    return failures
+
+
+def read_benches(root):
+    """Bench figures by corner, each figure or the reason it is missing, and each corner's netlist."""
+    rows = {key: row_name(figure) for key, figure in FIGURES.items()}
+    figures, netlists = {}, {}
+    for corner_name in gmid.CORNERS:
+        vdd, temp = corners.CORNERS[corner_name][4:6]
+        for bench, keys in (("stability", ["pm"]), ("loadstep", ["undershoot", "overshoot"])):
+            folder = bench_folder(root, bench, corner_name)
+            try:
+                netlist = extracted_netlist(folder, bench)
+                if bench == "stability":
+                    netlists[corner_name] = netlist
+                values = read_values(os.path.join(folder, "spec", "values.csv"))
+            except BenchError as error:
+                values, failure = None, str(error)
+            loads = [si_value(load) for load in BENCH_LOADS] if bench == "stability" else [None]
+            for key in keys:
+                for iload in loads:
+                    try:
+                        if values is None:
+                            raise BenchError(failure)
+                        figure = bench_figure(values, rows[key], corner_name, vdd, temp, iload)
+                    except BenchError as error:
+                        figure = error
+                    figures[(key, corner_name, load_key(iload))] = figure
+    return figures, netlists
+
+
+def compare(model, figures):
+    """Lines of the comparison, and the disagreements. model and figures share their keys; a value
+    that is an exception is a figure that could not be had."""
+    lines, failures = [], []
+    for key, bench in figures.items():
+        kind, corner_name, load = key
+        label = f"{kind} at {corner_name}" + (f", {load / 1e3:g} mA" if load is not None else "")
+        found = model.get(key, BenchError("model not run"))
+        problems = [f"{side}: {value}" for side, value in (("model", found), ("bench", bench))
+                    if isinstance(value, Exception)]
+        if problems:
+            failures.append(f"{label} not compared ({'; '.join(problems)})")
+            lines.append(f"{label:26} {'-':>8} {'-':>8}  not compared")
+            continue
+        if kind == "pm":
+            gap, bound, unit = found - bench, MARGIN_AGREEMENT, "deg"
+            agrees = abs(gap) <= bound
+        else:
+            gap, bound, unit = 100 * (found - bench) / bench, 100 * STEP_AGREEMENT, "%"
+            agrees = abs(gap) <= bound
+        lines.append(f"{label:26} {found:8.1f} {bench:8.1f} {gap:+7.1f} {unit}{'' if agrees else '  DISAGREES'}")
+        if not agrees:
+            failures.append(f"{label}: model {found:.1f}, bench {bench:.1f}, {gap:+.1f} {unit} "
+                            f"beyond {bound:g} {unit}")
+    return lines, failures
+
+
+def model_figures(cells, folder, netlists):
+    """Model margins and behavioural step of the cells as drawn, each corner with the wiring of the
+    netlist its bench ran; a figure that could not be had is its exception."""
+    wiring = {name: Wiring(path, cells) for name, path in netlists.items()}
+    search = Search(folder, cells, wiring=wiring)
+    design = search.drawn
     evaluations = search.evaluate(design)
-    found = misses(evaluations, search.quiescent(design))
-    steps = behavioural_steps(cells, design, search)
-    found.update(step_misses(steps))
+    found = {}
+    for result in evaluations:
+        found[("pm", result.corner, load_key(result.iload))] = BenchError(result.error) if result.error else result.pm
+    steps = {}
+    for name in search.corners:
+        try:
+            circuit, gate = step_circuit(cells, design, search.corners[name])
+            steps[name] = (circuit, ffloop.load_step(circuit, gate))
+            found[("undershoot", name, None)] = steps[name][1].undershoot_mv
+            found[("overshoot", name, None)] = steps[name][1].overshoot_mv
+        except (gmid.TableError, ffloop.LoopError) as error:
+            found[("undershoot", name, None)] = found[("overshoot", name, None)] = error
+    return search, design, evaluations, steps, found
+
+
+def run_check(folder, cells, benches, signoff=None, jobs=2):
+    """The model of the cells as drawn against the transistor benches. It fails when a figure differs
+    by more than the agreement bounds, or cannot be had from either side."""
+    failures = run_benches(benches, signoff, jobs) if signoff else []
+    figures, netlists = read_benches(benches)
+    missing = sorted(set(gmid.CORNERS) - set(netlists))
+    if missing:
+        failures.append(f"no extracted netlist from the stability bench at {', '.join(missing)}; "
+                        "the model runs there without wiring")
+    search, design, evaluations, steps, found = model_figures(cells, folder, netlists)
     print("model of the cells as drawn")
-    report(search, design, evaluations, steps, found)
-    return not any(result.error for result in evaluations)
+    report(search, design, evaluations, steps, {**misses(evaluations, search.quiescent(design)),
+                                                **step_misses(steps)})
+    print()
+    print(f"model against the transistor benches under {benches}")
+    print(f"{'figure':26} {'model':>8} {'bench':>8} {'gap':>7}")
+    lines, disagreements = compare(found, figures)
+    print("\n".join(lines))
+    failures += disagreements
+    print()
+    for failure in failures:
+        print(f"FAIL: {failure}")
+    verdict = f"FAILED, {len(failures)} items" if failures else "model agrees with the benches"
+    print(f"candidate-check: {verdict}")
+    return not failures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", default="build/gmid")
-    parser.add_argument("--check", action="store_true", help="evaluate the cells as drawn")
+    parser.add_argument("--check", action="store_true", help="evaluate the cells as drawn against the benches")
+    parser.add_argument("--benches", default="build/candidate-check", help="signoff output folders of the check")
+    parser.add_argument("--signoff", help="run the benches with this signoff command first")
+    parser.add_argument("--wiring", help="extracted ldo_core whose wiring the search adds")
     parser.add_argument("--cell-tables", action="store_true", help="sweep the cell's own device geometries")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
     parser.add_argument("--samples", type=int, default=SAMPLES)
@@ -984,10 +1703,12 @@ def main():
             build_all_cell_tables(args.tables, cells, args.jobs)
             return
         if args.check:
-            met = run_check(args.tables, cells)
+            met = run_check(args.tables, cells, args.benches, args.signoff, args.jobs)
         else:
-            met = run_search(args.tables, cells, args.samples, args.seed, args.finalists)
-    except (gmid.TableError, ffloop.LoopError, CellError) as error:
+            wiring = Wiring(args.wiring, cells) if args.wiring else None
+            met = run_search(args.tables, cells, args.samples, args.seed, args.finalists,
+                             {name: wiring for name in gmid.CORNERS} if wiring else None)
+    except (gmid.TableError, ffloop.LoopError, CellError, BenchError) as error:
         sys.exit(f"candidate: {error}")
     sys.exit(0 if met else 1)
 

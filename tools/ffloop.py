@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import math
 
@@ -184,13 +185,18 @@ class Network:
             for column, column_sign in zip(columns, (1, -1)):
                 self._stamp(row, column, row_sign * column_sign * gm, -row_sign * column_sign * transcap)
 
-    def mos(self, drain, gate, source, gm, gds, cgs, cgd, cdb, cm=0.0):
-        """A MOS device with its body on its source, either polarity."""
+    def mos(self, drain, gate, source, gm, gds, cgs, cgd, cdb, cm=0.0, body=None, gmb=0.0, csb=0.0):
+        """A MOS device of either polarity, with its body on its source unless a body node is given."""
         self.transconductance(drain, source, gate, source, gm, cm)
         self.admittance(drain, source, gds)
         self.admittance(gate, source, capacitance=cgs)
         self.admittance(gate, drain, capacitance=cgd)
-        self.admittance(drain, source, capacitance=cdb)
+        if body is None or body == source:
+            self.admittance(drain, source, capacitance=cdb)
+            return
+        self.transconductance(drain, source, body, source, gmb)
+        self.admittance(drain, body, capacitance=cdb)
+        self.admittance(source, body, capacitance=csb)
 
     def matrices(self):
         size = len(self.names)
@@ -339,9 +345,11 @@ def output_node(point, iload, cout, divider_current=DIVIDER_CURRENT):
 STEP_LOW = 0.1e-3
 STEP_HIGH = 5e-3
 STEP_EDGE = 100e-9
+# Edges 5 us apart and 5 us to the end, as in the loadstep bench, so that the level before each
+# edge is read after the same recovery time.
 STEP_UP_AT = 0.2e-6
-STEP_DOWN_AT = 2.7e-6
-STEP_END = 5.2e-6
+STEP_DOWN_AT = 5.2e-6
+STEP_END = 10.2e-6
 SETTLE_BAND = 12e-3
 SETTLE_WINDOW = 0.5e-6
 STEP_DT = 0.1e-9
@@ -366,9 +374,12 @@ class StepCircuit:
     r1: float
     c1: float
     n1_quiescent: float
+    n1_floor: float  # n1 window, as held by the floor and the ceiling
+    n1_ceiling: float
     # n2, loaded by the diode, fed by stage 2 and ff2
     stage2_axis: np.ndarray  # n1 voltage
-    stage2_current: np.ndarray
+    stage2_drain: np.ndarray  # n2 voltage
+    stage2_current: np.ndarray  # one row per stage2_drain
     n2_quiescent: float
     diode_axis: np.ndarray  # n2 voltage
     diode_current: np.ndarray
@@ -378,7 +389,8 @@ class StepCircuit:
     gmf2: float
     # stage 3, ff3 and the gate load
     stage3_axis: np.ndarray  # n2 voltage
-    stage3_current: np.ndarray
+    stage3_drain: np.ndarray  # gate voltage
+    stage3_current: np.ndarray  # one row per stage3_drain
     tail_ff3: float
     ff3_range: float  # linear range of the ff3 pair at fb, tail over gmf3
     ratio: float  # folded mirror ratio B
@@ -390,8 +402,11 @@ class StepCircuit:
     copy_pole: float  # the half of ff3 sourced into gate, NMOS copy
     mirror_pole: float  # and PMOS mirror
     gate_resistance: float
-    gate_conductance: float  # output conductances on gate beside the resistor and the replica
+    fold_source: float  # quiescent currents of the fold's two output devices on gate
+    fold_sink: float
     gate_axis: np.ndarray  # VSG
+    source_share: np.ndarray  # output current of each fold device over its value at rest
+    sink_share: np.ndarray
     replica_current: np.ndarray
     gate_capacitance: np.ndarray
     # pass array
@@ -451,6 +466,28 @@ class _Curve:
         return self.at(self.position(x))
 
 
+class _Surface:
+    """One curve per drain voltage on a shared uniform axis, interpolated linearly in both and held
+    flat outside."""
+
+    def __init__(self, axis, drains, rows):
+        self.drains = [float(value) for value in drains]
+        rows = np.asarray(rows, dtype=float)
+        if (len(self.drains) < 2 or any(high <= low for low, high in zip(self.drains, self.drains[1:]))
+                or rows.shape != (len(self.drains), len(axis))):
+            raise LoopError("a behavioural surface needs rising drain voltages and one curve for each")
+        self.curves = [_Curve(axis, row) for row in rows]
+
+    def __call__(self, x, drain):
+        drains = self.drains
+        drain = min(max(drain, drains[0]), drains[-1])
+        upper = min(max(bisect.bisect_left(drains, drain), 1), len(drains) - 1)
+        weight = (drain - drains[upper - 1]) / (drains[upper] - drains[upper - 1])
+        where = self.curves[0].position(x)
+        low = self.curves[upper - 1].at(where)
+        return low + (self.curves[upper].at(where) - low) * weight
+
+
 class _Model:
 
     def __init__(self, circuit, initial_gate):
@@ -459,37 +496,34 @@ class _Model:
             value = getattr(circuit, field.name)
             if not isinstance(value, np.ndarray):
                 setattr(self, field.name, float(value))
-        if circuit.pass_current.shape != (len(circuit.pass_vsd), len(circuit.gate_axis)):
-            raise LoopError("pass current needs one row a drain voltage on the gate axis")
-        self.stage2 = _Curve(circuit.stage2_axis, circuit.stage2_current)
+        self.stage2 = _Surface(circuit.stage2_axis, circuit.stage2_drain, circuit.stage2_current)
         self.diode = _Curve(circuit.diode_axis, circuit.diode_current)
-        self.stage3 = _Curve(circuit.stage3_axis, circuit.stage3_current)
+        self.stage3 = _Surface(circuit.stage3_axis, circuit.stage3_drain, circuit.stage3_current)
         self.replica = _Curve(circuit.gate_axis, circuit.replica_current)
+        self.source_share = _Curve(circuit.gate_axis, circuit.source_share)
+        self.sink_share = _Curve(circuit.gate_axis, circuit.sink_share)
         self.gate_capacitance = _Curve(circuit.gate_axis, circuit.gate_capacitance)
-        self.pass_vsd = [float(value) for value in circuit.pass_vsd]
-        self.pass_curves = [_Curve(circuit.gate_axis, row) for row in circuit.pass_current]
+        self.pass_device = _Surface(circuit.gate_axis, circuit.pass_vsd, circuit.pass_current)
         self.rates = [2 * math.pi * pole if pole else 0.0 for pole in
                       (self.reference_pole, self.input_mirror_pole, self.ff2_mirror_pole, self.fold_pole,
                        self.copy_pole, self.mirror_pole)]
         self.fb_quiescent = VOUT * self.lower / (self.upper + self.lower)
+        if not 0 <= self.n1_floor < self.n1_quiescent < self.n1_ceiling <= self.vin:
+            raise LoopError(f"n1 at {self.n1_quiescent:.3f} V lies outside its window "
+                            f"{self.n1_floor:.3f} to {self.n1_ceiling:.3f} V")
         self.gate_quiescent = float(initial_gate)
 
         # The sources into n2 and gate are set so that the starting point is an equilibrium, which
         # folds the small offsets of the ff2 and ff3 mirrors into them.
-        self.n2_source = self.stage2(self.n1_quiescent) + self.diode(self.n2_quiescent)
+        self.n2_source = self.stage2(self.n1_quiescent, self.n2_quiescent) + self.diode(self.n2_quiescent)
         vsg = self.vin - initial_gate
-        self.gate_offset = self.stage3(self.n2_quiescent) - vsg / self.gate_resistance - self.replica(vsg)
+        self.gate_offset = (self.stage3(self.n2_quiescent, self.gate_quiescent) - vsg / self.gate_resistance
+                            - self.replica(vsg) - self.fold(vsg, 0.0, 0.0))
 
-    def pass_device(self, vsg, vsd):
-        drains = self.pass_vsd
-        vsd = min(max(vsd, drains[0]), drains[-1])
-        upper = 1
-        while upper < len(drains) - 1 and drains[upper] < vsd:
-            upper += 1
-        weight = (vsd - drains[upper - 1]) / (drains[upper] - drains[upper - 1])
-        where = self.pass_curves[0].position(vsg)
-        low = self.pass_curves[upper - 1].at(where)
-        return low + (self.pass_curves[upper].at(where) - low) * weight
+    def fold(self, vsg, sunk, mirrored):
+        """Net current of the fold into gate, each output device losing current as it leaves saturation."""
+        return (self.source_share(vsg) * (self.fold_source + mirrored)
+                - self.sink_share(vsg) * (self.fold_sink - sunk))
 
     @staticmethod
     def lag(target, value, rate):
@@ -525,7 +559,7 @@ class _Model:
         ff2 = 0.5 * self.tail_ff2 * math.tanh(self.gmf2 * sensed / self.tail_ff2)
         d_ff2 = self.lag(ff2, ff2_mirrored, ff2_rate)
         ff2_mirrored = ff2_mirrored if ff2_rate else ff2
-        d_n2 = (self.n2_source - self.stage2(n1) - self.diode(n2) - ff2 - ff2_mirrored
+        d_n2 = (self.n2_source - self.stage2(n1, n2) - self.diode(n2) - ff2 - ff2_mirrored
                 - self.n2_conductance * (n2 - self.n2_quiescent)) / self.c2
 
         # gate, with half of ff3 through the sink mirror and half through the copy and the PMOS mirror
@@ -537,9 +571,9 @@ class _Model:
         d_mirrored = self.lag(copied, mirrored, mirror_rate)
         mirrored = mirrored if mirror_rate else copied
         where = self.replica.position(vsg)
-        pull_up = (vsg / self.gate_resistance + self.replica.at(where) + self.gate_offset
-                   - self.gate_conductance * (gate - self.gate_quiescent))
-        d_gate = (pull_up + sunk + mirrored - self.stage3(n2)) / self.gate_capacitance.at(where)
+        pull_up = vsg / self.gate_resistance + self.replica.at(where) + self.gate_offset
+        d_gate = ((pull_up + self.fold(vsg, sunk, mirrored) - self.stage3(n2, gate))
+                  / self.gate_capacitance.at(where))
         return (d_n1, d_n2, d_gate, d_vout, d_fb, d_sensed, d_stage1, d_ff2, d_sunk, d_copied, d_mirrored)
 
     def terminal(self, state, load):
@@ -547,13 +581,14 @@ class _Model:
         return state[3] + self.esr * self.cout * self.derivatives(state, load)[3]
 
     def clamp(self, state):
-        n1, n2, gate = (min(max(value, 0.0), self.vin) for value in state[:3])
+        n1 = min(max(state[0], self.n1_floor), self.n1_ceiling)
+        n2, gate = (min(max(value, 0.0), self.vin) for value in state[1:3])
         return (n1, n2, gate) + tuple(state[3:])
 
 
 def load_step(circuit, initial_gate):
     """RK4 at a fixed 0.1 ns step through a 0.1 to 5 mA load step and back, 100 ns edges, from the
-    operating point at 0.1 mA with the gate at initial_gate."""
+    operating point at 0.1 mA with the gate at initial_gate. n1 is held inside its window."""
     model = _Model(circuit, initial_gate)
     count = int(round(STEP_END / STEP_DT))
     state = (model.n1_quiescent, model.n2_quiescent, float(initial_gate), VOUT, model.fb_quiescent) + (0.0,) * 6

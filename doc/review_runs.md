@@ -79,6 +79,33 @@ With ldo_core listed in signoff/ldo.toml under its layout key, each run folder's
 
 ## Loop model against the transistors
 
-This section is of the first circuit. The loop model has no cascoded replica, and `make candidate-check` now stops with that reason.
+`make candidate-check` evaluates the loop model on the cells as drawn and runs the two benches it is judged against, both on the extracted core at each corner's own supply and temperature (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -40 C, ff_hot at 1.98 V and 85 C):
 
-`make candidate-check` evaluated the loop model on the sizes in the cell files. Its margins lie within 1.5 degrees of the Tian-method runs of `signoff sim signoff/ldo.toml stability` at 0.1, 1 and 5 mA at all three corners, and its behavioural load step within 8% of the loadstep bench (130 against 120 mV undershoot at ff_hot, the largest gap). It reports two plan rules as missed: the lag zero at 0.36 to 0.39 fc at 0.1 mA and the gate pole at 1.53 fc at ff_hot and 1 mA (finding 14 of the review table).
+```
+signoff sim signoff/ldo.toml stability --corner C --at vdd=V --at temp=T --at iload=100u,1m,5m --out build/candidate-check/stability_C -j 2
+signoff sim signoff/ldo.toml loadstep --corner C --at vdd=V --at temp=T --out build/candidate-check/loadstep_C -j 2
+```
+
+The bench figures are read from spec/values.csv in each folder. The check fails when a model margin differs from the Tian-method margin by more than 3 degrees, when the behavioural undershoot or overshoot differs from the bench's by more than 10%, and when a bench does not run or leaves a figure out. The model takes the wiring capacitance of ldo_core from the extracted netlist that the stability bench simulated. Because the benches run the drawn core, a cell edited without its layout shows up as a disagreement.
+
+The figures below are from `make candidate-check` on 2026-12-23, on the cells of commit 6b0b9eb. The check passed.
+
+| Corner | Load | Model margin (deg) | Bench margin (deg) | Gap (deg) |
+|---|---|---|---|---|
+| tt | 0.1 mA | 69.3 | 69.0 | +0.2 |
+| tt | 1 mA | 60.1 | 59.9 | +0.1 |
+| tt | 5 mA | 64.9 | 65.0 | -0.2 |
+| ss_cold | 0.1 mA | 73.8 | 73.3 | +0.5 |
+| ss_cold | 1 mA | 58.4 | 57.1 | +1.4 |
+| ss_cold | 5 mA | 50.9 | 51.0 | -0.1 |
+| ff_hot | 0.1 mA | 55.9 | 55.3 | +0.6 |
+| ff_hot | 1 mA | 55.1 | 55.8 | -0.7 |
+| ff_hot | 5 mA | 70.0 | 70.9 | -0.9 |
+
+| Corner | Model undershoot (mV) | Bench undershoot (mV) | Gap | Model overshoot (mV) | Bench overshoot (mV) | Gap |
+|---|---|---|---|---|---|---|
+| tt | 123.3 | 130.5 | -5.5% | 137.2 | 141.2 | -2.8% |
+| ss_cold | 115.7 | 117.2 | -1.2% | 129.5 | 132.3 | -2.1% |
+| ff_hot | 134.2 | 135.9 | -1.3% | 139.7 | 151.5 | -7.8% |
+
+Gaps are taken from the unrounded figures. The largest is the overshoot at ff_hot, 7.8% under the bench, and the model reads every step a little small. The model still reports plan rules that the drawn cells miss: the lag zero at 0.30 fc (tt) and 0.41 fc (ff_hot) at 0.1 mA, the ff2 tail 11 mV from saturation at ss_cold and the ff3 pair 20 mV from saturation at ff_hot. These are rules of the plan, not rows, and do not fail the check.
