@@ -21,14 +21,15 @@ ff3-sweep:
 
 # CROSSINGS
 # Each block's shortest bench at both process and passive crossings, both supply and
-# temperature ends; run outside CI, results in doc/review_runs.md.
+# temperature ends. Both crossings are corners of the sign-off itself now, so this runs
+# the same benches as CI at those two corners only.
 CROSSING_BENCHES := bias loadstep stability powerup_slow accuracy brownout
 
 crossings: layout
 	status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 		for corner in ff_res_high ss_res_low; do \
-			$(SIGNOFF) sim tools/crossings.toml $$bench --corner $$corner || status=1; \
+			$(SIGNOFF) sim signoff/ldo.toml $$bench --corner $$corner || status=1; \
 		done; \
 	done; \
 	exit $$status
@@ -56,7 +57,7 @@ plots: layout picture
 	$(SIGNOFF) sim tools/plots.toml plot_psrr --corner tt -j 2
 	$(SIGNOFF) sim tools/plots.toml plot_dropout --corner tt,ss_cold -j 2
 	$(SIGNOFF) sim tools/plots.toml plot_brownout --corner tt -j 2
-	$(SIGNOFF) sim tools/plots.toml plot_powerup --corner tt -j 2
+	$(SIGNOFF) sim tools/plots.toml plot_powerup plot_powerup_fast --corner tt -j 2
 	$(SIGNOFF) sim tools/plots.toml model --corner tt -j 2
 	$(PYTHON) tools/plots.py
 

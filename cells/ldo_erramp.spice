@@ -13,21 +13,25 @@ XMl1b n1 n1d vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 m=2 ad=0.29 as=0.29 pd=2.5
 * In dropout stage 1 winds n1 down to vss, and the main path then needs microseconds
 * to let go of the gate when the supply returns. XMcl holds n1 100 to 150 mV under
 * its working level instead: XMcr is XM2 at a few percent of its current, and XMcs
-* lifts the follower's gate by its own gate voltage. XMck bounds the clamp current.
+* lifts the follower's gate by its own gate voltage. XMck bounds the clamp current, and
+* XMkd passes it so that XMkm can copy it out to the dropout flag.
 XMck k pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, twice the stage 1 tail
 XMcl kd vc n1 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a thirty-second of XMcs, so it stays off in regulation
-XMkd kd kd k vin sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMkm timer kd k vin sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkd kd kd k vin sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and wide, so XMcl keeps its headroom at 1.25 V
+XMkm timer kd k vin sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the clamp current, for the dropout flag
 XMcv vc pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of a unit
 XMcs vc vc cr vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcr cr cr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XM2, so the floor tracks it
 
 * N1 CEILING
-XMhv hr pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhr hr hr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMhs vh vh hr hr sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMhk vh nbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMhl vss vh n1 n1 sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMhl sinks the stage 1 tail once n1 is 300 to 400 mV over its working level. Any closer,
+* its subthreshold leak into n1 at 85 C shifts VOUT and costs PSRR (2.8 nA at ff, 85 C).
+* hr is an XM2-like diode at a high density, and XMhs shifts it down by one lvt gate voltage.
+XMhv hr pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XMhr hr hr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow, sets the ceiling
+XMhs vh vh hr hr sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well, four times XMhl
+XMhk vh nbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a seventh of a unit
+XMhl vss vh n1 n1 sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own well, body on n1
 
 * STAGE 2
 * n2 is held low-impedance by the diode XMd2, so the second main stage adds

@@ -103,3 +103,98 @@ The plan was reviewed before any sizing by reviewers who had only the specificat
      - The powerup bench prints vout_peak_v, the highest VOUT up to the 60 us sample, at every corner. No limit is set; the figure goes to the datasheet.
      - powerup at every corner (figure vout_peak_v in the README table).
 
+
+Large-signal behaviour
+----------------------
+
+The regulator with ldo_core drawn was reviewed again by reading its netlists, layout and benches and by running its benches at the four sign-off corners and at the slow, low-sheet crossing, with the supply and temperature sweeps (rows 19 to 23). The plan for the soft-start, the two-sided limit and the dropout flag was then handed to one reviewer who had only the specification, the plan and the cells, and who hunted faults at limits and mode changes (rows 24 to 34). The reviewer built the cell from the plan's ratios, so its figures are of that build. Figures in the last column are from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - VOUT follows VIN at power-up. The bias starts near 1.38 V with fb at 0, so ff3 and stage 3 pull the gate down while the main path sits at its floor: 1.410 to 1.507 V on the 10 us ramp, up to 1.85 V on a 1 us ramp (ff_hot, 1.98 V, 85 C).
+     - serious
+     - ldo_softstart holds vrs at vss until the bias runs and the ramp has passed the follower's threshold, then ramps it to vref; stage 1, ff2 and ff3 take vrs in place of vref.
+     - rows powerup_peak, powerup_fast_peak and powerup_slow_peak (at most 1.26 V) at every corner, supply and temperature end; the fault soft_start_hold.
+   * - 20
+     - VOUT rings under its final value after a load release: 102.6 mV at ff_res_high, 1.62 V, 85 C, 85 to 96 mV at tt and ff_hot at 85 C.
+     - serious
+     - The cause is stage 3 turning off when n1 rises 17 mV, so ff3 alone must sink XR3's current; a ceiling on n1 does not reach it. The ff2 tail that mends it costs the margin and PSRR rows. Pending with three attempts (``doc/notes/release-dip.md``).
+     - row release_dip (at most 50 mV), pending.
+   * - 21
+     - Brown-out peak at the slow, low-sheet crossing, 1.98 V, 85 C: 247.6 mV.
+     - serious
+     - The crossing is the corner ss_res_low of the sign-off. Neither the flag nor the ceiling acts in this dip (VOUT stays 1.7% low), and six attempts are recorded (``doc/notes/brownout-recovery.md``).
+     - row brownout_peak at ss_res_low in CI, pending.
+   * - 22
+     - The loop scripts refused the built cell, so the sizing flow could not be rerun.
+     - serious
+     - The loop model takes the cascoded replica from a sweep of XMrep and XMrc as drawn, holds n1 inside the window found by a DC run of the cell, and adds the extracted core's wiring.
+     - ``make candidate-check``: margins within 3 degrees and steps within 10% of the stability and loadstep benches at tt, ss_cold and ff_hot (doc/review_runs.md).
+   * - 23
+     - A brown-out below the regulation point was neither re-armed nor flagged: the soft-start did not re-arm at 1.25 V, and in deeper dips VOUT collapsed while nothing reported it.
+     - serious
+     - The dropout port is set after about 2 us of clamp current and cleared when it stops. An undervoltage detector re-arms the soft-start below 1.04 to 1.2 V of VIN, so a dip to 1.0 V returns as a soft-start. Its settling (5.5 to 12.9 us) misses the 2 us row (``doc/notes/deep-brownout.md``).
+     - rows brownout_deep_peak and brownout_deep_settling (pending) at every corner and sweep point.
+   * - 24
+     - vrs is not driven during the hold-off and the ramp; the pairs' gate capacitance carries it up with VOUT. Power-up peaks of 1.52 to 1.96 V at the slow corners.
+     - fatal
+     - vrs is held until r passes the follower's threshold, a sink drives it during the ramp, and the switch is ten units wide (``doc/notes/soft-start-floating-reference.md``).
+     - the power-up peak rows; the fault soft_start_hold.
+   * - 25
+     - The flag's action on r can pull VOUT to 0 V in a 1.25 V dip at ss_res_low, and the flag chatters in a long hold.
+     - fatal
+     - The flag acts on nothing inside the regulator; it only drives the dropout port, with hysteresis (``doc/notes/dropout-flag.md``).
+     - brownout at ss_res_low; a 200 us hold at 1.25 V at every corner (flag steady, VOUT steady) run while designing.
+   * - 26
+     - The flag misses real dropout when the stage 1 tail has no headroom at 1.25 V, and clears at power-up before VOUT is valid.
+     - serious
+     - The flag now marks dropout of the loop only (more than 3% low in the 1.25 V hold at ss_cold and ss_res_low); a power-good window for the retention mode's ready is left to that mode, which compares VOUT with its band.
+     - the 200 us hold at 1.25 V run while designing; none in CI yet.
+   * - 27
+     - Re-arming on a 1.0 V dip makes the 2 us settling row unreachable.
+     - serious
+     - Kept: the bias cannot run at 1.0 V, so the return is a soft-start with no overshoot. The row stays pending with three attempts.
+     - row brownout_deep_settling, pending.
+   * - 28
+     - The dead detector, a copy of the bias start-up sense, never asserts at 1.0 V.
+     - serious
+     - The undervoltage detector re-arms the ramp, tripping at 1.04 to 1.2 V over corners and temperature, at least 45 mV under the 1.25 V dip.
+     - brownout at every corner (the deep dip re-arms, the shallow one does not).
+   * - 29
+     - An ff2 tail large enough for the release dip costs the 45 degree row at ss_res_low, 1 mA, 1.98 V.
+     - serious
+     - The ff2 tail stays at 12 units; the release dip is pending.
+     - stability rows at ss_res_low.
+   * - 30
+     - An n1 ceiling 150 mV over the working level leaks 32 to 40 nA at 85 C and shifts VOUT by 20 to 30 mV.
+     - serious
+     - The ceiling's knee sits 300 to 400 mV over the working level; its leak is 2.8 nA at ff_res_high, 85 C (``doc/notes/n1-ceiling-leak.md``).
+     - accuracy and PSRR rows at every corner.
+   * - 31
+     - The impedance of vrs enters the loop: a small switch costs 3.4 to 3.7 degrees at 5 mA.
+     - serious
+     - XMsw is ten units of W 2, L 0.5, and the stability bench runs with ldo_softstart in.
+     - stability rows at every corner, ss_res_low included.
+   * - 32
+     - A pfet_01v8 diode in the clamp's drain removes the n1 floor at 1.25 V.
+     - serious
+     - The sense diode XMkd is an lvt device of W 4, L 1.
+     - brownout at ss_cold and ss_res_low.
+   * - 33
+     - The return peak after the 1.25 V dip is not fixed at the slow, low-sheet corner (240 mV at 1.98 V, 85 C).
+     - serious
+     - Agreed; pending (row 21).
+     - row brownout_peak at ss_res_low.
+   * - 34
+     - The ramp time falls outside 5 to 10 us, because the unit current alone spans 2:1.
+     - minor
+     - Agreed; three sources were tried and the best spans 3.8 to 10.2 us (``doc/notes/soft-start-ramp-spread.md``). The start-up rows are met.
+     - row softstart_ramp on ldo_core, pending.

@@ -2,6 +2,7 @@
 # Name, model, unit w and l (um), units, nets (drain gate source, or a resistor's two ends).
 # A MOS device is drawn as its units in parallel (w each) and a resistor as its units in
 # series (l is the whole length), so a new count or size is an edit of this table alone.
+# A MOS capacitor is an nfet with its gate on the node and drain and source on vss.
 set devices {
     b_M3    pfet_01v8          1     2     4   {pbias pbias vin}
     b_M4    pfet_01v8          1     2     4   {nbias pbias vin}
@@ -11,21 +12,54 @@ set devices {
     b_S2    pfet_01v8          0.42 15     1   {sense nbias vin}
     b_S3    nfet_01v8          3     2     1   {sense nbias vss}
     b_S1    nfet_01v8          0.42  4     1   {pbias sense vss}
+    s_Muv   pfet_01v8_lvt      0.42  1     1   {uv vref vin}
+    s_Mus   nfet_01v8          0.42  0.5   1   {uv vref vss}
+    s_Mup   pfet_01v8          0.42  1     1   {low uv vin}
+    s_Mun   nfet_01v8          0.42  1     1   {low uv vss}
+    s_Mrl   nfet_01v8          1     1     1   {r low vss}
+    s_Mdp   pfet_01v8          0.42 15     1   {dead nbias vin}
+    s_Mdn   nfet_01v8          3     2     1   {dead nbias vss}
+    s_Mss   pfet_01v8          1     4     1   {r pbias vin}
+    s_Cr    nfet_01v8         10    10     7   {vss r vss}
+    s_Mrs   nfet_01v8          1     1     1   {r dead vss}
+    s_Msw   nfet_01v8_lvt      2     0.5  10   {vref r vrs}
+    s_Mhd   nfet_01v8          0.42  1     1   {vrs hold vss}
+    s_Mhp   pfet_01v8          0.42  4     1   {hold r vin}
+    s_Mhn   nfet_01v8_lvt      1     1     1   {hold r vss}
+    s_Mrp   pfet_01v8_lvt      0.42  1     1   {ramping r vin}
+    s_Mrn   nfet_01v8          0.42  8     1   {ramping nbias vss}
+    s_Mvr   nfet_01v8          0.42  1     1   {vrs ramping vk}
+    s_Mvk   nfet_01v8          0.42  2     1   {vk nbias vss}
+    s_Mtk   nfet_01v8          0.42 16     1   {timer nbias vss}
+    s_Mtc   nfet_01v8          0.42  1     1   {timer d1 tc}
+    s_Mtl   nfet_01v8          0.42  8     1   {tc nbias vss}
+    s_Ct    nfet_01v8          4     4     1   {vss timer vss}
+    s_Ma1p  pfet_01v8          0.42  2     1   {d1 timer vin}
+    s_Ma1n  nfet_01v8          0.42  2     1   {d1 timer vss}
+    s_Ma2p  pfet_01v8          0.42  2     1   {dropout d1 vin}
+    s_Ma2n  nfet_01v8          0.42  2     1   {dropout d1 vss}
     a_Mt1   pfet_01v8          1     4     1   {cs1 pbias vin}
     a_Mi1a  pfet_01v8_lvt      2     8     2   {n1d fb cs1}
-    a_Mi1b  pfet_01v8_lvt      2     8     2   {n1 vref cs1}
+    a_Mi1b  pfet_01v8_lvt      2     8     2   {n1 vrs cs1}
     a_Ml1a  nfet_01v8          1    10     2   {n1d n1d vss}
     a_Ml1b  nfet_01v8          1    10     2   {n1 n1d vss}
     a_Mck   pfet_01v8          1     2     1   {k pbias vin}
-    a_Mcl   nfet_01v8          1     4     1   {k vc n1}
+    a_Mcl   nfet_01v8          1     4     1   {kd vc n1}
+    a_Mkd   pfet_01v8_lvt      4     1     1   {kd kd k}
+    a_Mkm   pfet_01v8_lvt      1     1     1   {timer kd k}
     a_Mcv   pfet_01v8          1     6     1   {vc pbias vin}
     a_Mcs   nfet_01v8          4     1     2   {vc vc cr}
     a_Mcr   nfet_01v8          5     5     8   {cr cr vss}
+    a_Mhv   pfet_01v8          1     2     1   {hr pbias vin}
+    a_Mhr   nfet_01v8          0.42  3     1   {hr hr vss}
+    a_Mhs   pfet_01v8_lvt      4     1     1   {vh vh hr}
+    a_Mhk   nfet_01v8          0.42  2     1   {vh nbias vss}
+    a_Mhl   pfet_01v8_lvt      1     2     1   {vss vh n1}
     a_Mp2   pfet_01v8          1     2    12   {n2 pbias vin}
     a_M2    nfet_01v8          5     5     8   {n2 n1 vss}
     a_Md2   nfet_01v8          2     1     1   {n2 n2 vss}
     a_Mtf2  pfet_01v8          1     2    12   {cs2 pbias vin}
-    a_Mf2a  pfet_01v8_lvt      1.5   1     2   {f2d vref cs2}
+    a_Mf2a  pfet_01v8_lvt      1.5   1     2   {f2d vrs cs2}
     a_Mf2b  pfet_01v8_lvt      1.5   1     2   {n2 fb cs2}
     a_Mf2la nfet_01v8          2     2     2   {f2d f2d vss}
     a_Mf2lb nfet_01v8          2     2     2   {n2 f2d vss}
@@ -35,7 +69,7 @@ set devices {
     a_Mrc   pfet_01v8_lvt      5     0.5   2   {gate vref rep}
     a_Mtf3  pfet_01v8          1     2    30   {cs3 pbias vin}
     a_Mf3a  pfet_01v8_lvt      1.5   0.5   4   {a3 fb cs3}
-    a_Mf3b  pfet_01v8_lvt      1.5   0.5   4   {b3 vref cs3}
+    a_Mf3b  pfet_01v8_lvt      1.5   0.5   4   {b3 vrs cs3}
     a_Mna   nfet_01v8          4     0.5   1   {a3 a3 vss}
     a_Mnao  nfet_01v8          4     0.5   2   {gate a3 vss}
     a_Mnb   nfet_01v8          4     0.5   1   {b3 b3 vss}
@@ -43,13 +77,14 @@ set devices {
     a_Mpd   pfet_01v8          8     0.5  12   {pm pm vin}
     a_Mpo   pfet_01v8          8     0.5  12   {gate pm vin}
 }
-set ports {vin vss vref fb gate}  ;# the order of .subckt ldo_core
+set ports {vin vss vref fb gate dropout}  ;# the order of .subckt ldo_core
 
 # ROWS
 # Bottom to top, each with its body net and its units from left to right. spread interdigitates
 # the devices by their counts, and centroid sets two devices of equal even count as ABBA. A
 # dummy (-) takes the size of the unit to its left, or else to its right, and has every
-# terminal on the body net.
+# terminal on the body net. A PMOS with its body on its source (the input pairs, a_Mhs,
+# a_Mhl) has a row, and so an n-well, to itself.
 proc row {body args} {lappend ::rows [list $body [concat {*}$args]]}
 set rows {}
 proc all_rows {} {
@@ -57,14 +92,20 @@ proc all_rows {} {
     row vss - [centroid a_Ml1a a_Ml1b] - b_S1 a_Mcl [spread a_Mcs]
     row vss - [spread a_M2 a_Mcr] - - [spread a_M3] -
     row vss - [spread a_Mnao a_Mna] [spread a_Mnbo a_Mnb] - - [centroid a_Mf2la a_Mf2lb] - a_Md2
+    row vss a_Mhr a_Mhk s_Mus s_Mun s_Mrl s_Mdn s_Mrs s_Mhd s_Mrn s_Mvr s_Mvk s_Mtk s_Mtc s_Mtl s_Ma1n s_Ma2n \
+        [spread s_Msw] s_Mhn
+    row vss [spread s_Cr] s_Ct
     row vss [spread b_R1] [spread a_R3]
-    row vin - [spread b_M3 b_M4 a_Mtf2] - a_Mt1 a_Mcv a_Mck b_S2
+    row vin - [spread b_M3 b_M4 a_Mtf2] - a_Mt1 a_Mcv a_Mck a_Mhv b_S2
     row vin - [spread a_Mp2] -
     row vin - [spread a_Mtf3] -
     row vin - [spread a_Mpd a_Mpo] - [spread a_Mrep] [spread a_Mrc]
+    row vin s_Mup s_Mdp s_Mss s_Mhp s_Ma1p s_Ma2p a_Mkd a_Mkm s_Muv s_Mrp
     row cs1 - [centroid a_Mi1a a_Mi1b] -
     row cs2 - [centroid a_Mf2a a_Mf2b] -
     row cs3 - [spread a_Mf3a a_Mf3b] -
+    row hr a_Mhs
+    row n1 a_Mhl
 }
 
 # GEOMETRY (um)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Parameters of the real-number model from block simulations at one corner, the model's load step
-and the transistors' own, compared."""
+"""Parameters of the real-number model from block simulations at one corner, and the model's load step
+and power-up against the transistors' own."""
 
 import math
 import os
@@ -27,6 +27,13 @@ PASS_VSD_STEP = 50e-3
 CAP_FREQUENCY = 1e6
 LAG_BAND = (1e6, 300e6)  # feed-forward pairs
 STAGE1_LAG_BAND = (1e5, 10e6)  # above it the input devices' drain-gate charge takes over
+SUPPLY_RAMP = 10e-6  # 0 to vdd, as in the power-up bench
+SOFT_START_STOP = 40e-6
+SOFT_START_STEP = 10e-9
+RELEASE_LEVEL = 0.05  # ramp node off ground, V
+UNDERVOLTAGE_FLOOR = 0.8
+UNDERVOLTAGE_SLOPE = 1e3  # V/s, slow against the detector's own delay
+UNDERVOLTAGE_STEP = 100e-9
 FORMAT = 1
 
 
@@ -64,11 +71,11 @@ class Corner:
         core = re.search(r"^\.subckt\s+ldo_core\b.*?^\.ends", text, re.M | re.S | re.I)
         if not core:
             raise CharacteriseError(f"{self.netlist} holds no ldo_core")
-        # An extracted core is flat, with the amplifier's nets named xamp_NET.
+        # An extracted core is flat, with each block's nets named BLOCK_NET (xamp_n1, xsoft_r).
         self.flat = "xamp_n1" in core.group(0)
 
-    def inner(self, instance, net):
-        return f"{instance}.xamp_{net}" if self.flat else f"{instance}.xamp.{net}"
+    def inner(self, instance, net, block="xamp"):
+        return f"{instance}.{block}_{net}" if self.flat else f"{instance}.{block}.{net}"
 
     def run(self, name, body):
         deck = os.path.join(self.directory, f"{name}.sp")
@@ -100,6 +107,7 @@ class Corner:
 
 
 CONTROL = """.control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {}
@@ -136,7 +144,7 @@ Vfb fb 0 {op['fb']:.6f}
 Vn1 {n1} 0 {op['n1']:.6f}
 {n2_line}
 Vg gate 0 {op['gate']:.6f}
-X1 vin 0 vref fb gate ldo_core
+X1 vin 0 vref fb gate dropout ldo_core
 {CONTROL.format(control)}"""
 
 
@@ -271,6 +279,109 @@ def wire_estimates(path=os.path.join(ROOT, "cells", "ldo.spice")):
             raise CharacteriseError(f"{path} holds {len(found)} elements named {element}")
         values[key] = spice_number(found[0])
     return values
+
+
+# SOFT-START
+
+def passing(time, signal, k, level):
+    """Instant at which the signal passes level between samples k and k + 1."""
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
+def rise_edges(time, signal, final):
+    """Instants at which a signal rising from 0 to final passes 10% and 90% of final. The 10% instant
+    is its last rise through 10% before it first reaches 90%, so that a bump ahead of the ramp does
+    not count."""
+    try:
+        measure.rising("rise time", time)
+    except measure.MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+    if not final > 0:
+        raise CharacteriseError(f"a rise to a final value of {final:.4g} V has no 10 and 90% points")
+    low, high = 0.1 * final, 0.9 * final
+    above = np.nonzero(signal >= high)[0]
+    if len(above) == 0:
+        raise CharacteriseError(f"the signal never reaches 90% of {final:.4g} V")
+    top = above[0]
+    below = np.nonzero(signal[:top] < low)[0]
+    if top == 0 or len(below) == 0:
+        raise CharacteriseError(f"the signal starts above 10% of {final:.4g} V")
+    return passing(time, signal, below[-1], low), passing(time, signal, top - 1, high)
+
+
+def rise_time(time, signal, final):
+    first, second = rise_edges(time, signal, final)
+    return second - first
+
+
+def last_rise(time, signal, level, before):
+    """Last instant before the given one at which the signal rises through level."""
+    rises = np.nonzero((signal[:-1] < level) & (signal[1:] >= level) & (time[1:] <= before))[0]
+    if len(rises) == 0:
+        raise CharacteriseError(f"the signal never rises through {level:.4g} V before {before * 1e6:.4g} us")
+    return passing(time, signal, rises[-1], level)
+
+
+def last_fall(time, signal, level):
+    falls = np.nonzero((signal[:-1] >= level) & (signal[1:] < level))[0]
+    if len(falls) == 0:
+        raise CharacteriseError(f"the signal never falls through {level:.4g} V")
+    return passing(time, signal, falls[-1], level)
+
+
+def soft_start_deck(supply, control):
+    # fb follows vrs, as in a regulating loop, and the gate sits where light load puts it
+    return f"""
+Vsup src 0 PWL({supply})
+Rsup src vin 0.1
+Vref refsrc 0 {VREF}
+Rref refsrc vref 10k
+X1 vin 0 vref fb gate dropout ldo_core
+Efb fb 0 x1.vrs 0 1
+Vgate vin gate 0.6
+{CONTROL.format(control)}"""
+
+
+def release(time, vin, vrs, ramp):
+    """VIN at which the ramp capacitor is let go, the hold-off from there to the start of the vrs
+    ramp (its 10 to 90% line taken back to zero), and the ramp's rate."""
+    final = measure.final_value(time, vrs, time[-1])
+    if final < 0.9 * VREF:
+        raise CharacteriseError(f"vrs ends at {final:.4g} V, short of the {VREF} V reference")
+    first, second = rise_edges(time, vrs, final)
+    rate = 0.8 * final / (second - first)
+    released = last_rise(time, ramp, RELEASE_LEVEL, first)
+    holdoff = first - 0.1 * final / rate - released
+    if holdoff < 0:
+        raise CharacteriseError(f"vrs starts {-holdoff * 1e6:.3g} us before the ramp capacitor is let go")
+    return {"release_vin": float(np.interp(released, time, vin)), "holdoff": holdoff, "ramp_rate": rate}
+
+
+def undervoltage(time, vin, vrs, fall_start):
+    """VIN at which vrs drops through half its value as the supply falls."""
+    before = measure.final_value(time, vrs, fall_start)
+    if before < 0.9 * VREF:
+        raise CharacteriseError(f"vrs is {before:.4g} V before the supply falls, short of the {VREF} V reference")
+    return float(np.interp(last_fall(time, vrs, before / 2), time, vin))
+
+
+def soft_start(corner):
+    """The core alone on the power-up bench's supply ramp, then on a slow fall of the supply."""
+    ramp = corner.inner("x1", "r", "xsoft")
+    corner.run("model_soft_start", soft_start_deck(
+        f"0 0 {SUPPLY_RAMP} {{vdd}}",
+        f"tran {SOFT_START_STEP} {SOFT_START_STOP}\nlet vrs = v(x1.vrs)\nlet ramp = v({ramp})\n"
+        "wrdata soft_start.txt v(vin) vrs ramp"))
+    table = corner.table("soft_start.txt")
+    figures = release(table["time"], table["v(vin)"], table["vrs"], table["ramp"])
+
+    fall_end = SOFT_START_STOP + (corner.vdd - UNDERVOLTAGE_FLOOR) / UNDERVOLTAGE_SLOPE
+    corner.run("model_undervoltage", soft_start_deck(
+        f"0 0 {SUPPLY_RAMP} {{vdd}} {SOFT_START_STOP} {{vdd}} {fall_end:.6g} {UNDERVOLTAGE_FLOOR}",
+        f"tran {UNDERVOLTAGE_STEP} {fall_end:.6g}\nlet vrs = v(x1.vrs)\nwrdata undervoltage.txt v(vin) vrs"))
+    table = corner.table("undervoltage.txt")
+    figures["undervoltage_vin"] = undervoltage(table["time"], table["v(vin)"], table["vrs"], SOFT_START_STOP)
+    return figures
 
 
 # FITS
@@ -409,6 +520,7 @@ def parameters(corner):
     }
     scalars.update(divider(corner))
     scalars.update(wire_estimates())
+    scalars.update(soft_start(corner))
     tables = {"n1_load": n1_load, "stage2": stage2, "n2_load": n2_load, "pull_up": pull_up,
               "pass_cg": curve(gates, pass_cg)}
     grids = {"pass": (("vsg", gates), ("vsd", drains), pass_table),
@@ -436,32 +548,48 @@ def write_parameters(path, corner, scalars, tables, grids):
             handle.writelines(f"{name} {value:.9g}\n" for value in table.ravel())
 
 
-# LOAD STEPS
+# MODEL AGAINST TRANSISTORS
 
-def model_step(corner, params):
-    binary = os.path.join(corner.directory, "model_step.vvp")
-    sources = [os.path.join(ROOT, "model", name) for name in ("ldo.sv", "ldo_step_tb.sv")]
+def run_model(corner, testbench, name, params):
+    """The model in one of its testbenches under Icarus, and the table that the testbench writes."""
+    binary = os.path.join(corner.directory, f"{name}.vvp")
+    sources = [os.path.join(ROOT, "model", source) for source in ("ldo.sv", testbench)]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
     if compiled.returncode:
         raise CharacteriseError(f"iverilog failed: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", binary, f"+ldo_params={params}", f"+vdd={corner.vdd}", "+out=model_step.txt"],
+    ran = subprocess.run(["vvp", "-n", binary, f"+ldo_params={params}", f"+vdd={corner.vdd}", f"+out={name}.txt"],
                          cwd=corner.directory, capture_output=True, text=True)
-    with open(os.path.join(corner.directory, "model_step.log"), "w") as handle:
+    with open(os.path.join(corner.directory, f"{name}.log"), "w") as handle:
         handle.write(ran.stdout + ran.stderr)
     if ran.returncode or "FATAL" in ran.stdout + ran.stderr:
-        raise CharacteriseError(f"the model's load step failed: {(ran.stdout + ran.stderr).strip()[-300:]}")
-    table = corner.table("model_step.txt")
+        raise CharacteriseError(f"the model's run {name} failed: {(ran.stdout + ran.stderr).strip()[-300:]}")
+    return corner.table(f"{name}.txt")
+
+
+def run_bench(corner, bench, name):
+    """A bench's own deck, on the netlist of this corner."""
+    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith((".include", ".end")) and not line.lower().startswith(".endc"):
+            continue
+        body.append(line)
+        if line.lower().startswith(".control"):
+            body.append("set num_threads=1")
+    corner.run(name, f".include {ROOT}/cells/ldo.spice\n" + "\n".join(body))
+    return corner.table(f"{bench}.txt")
+
+
+# LOAD STEPS
+
+def model_step(corner, params):
+    table = run_model(corner, "ldo_step_tb.sv", "model_step", params)
     return table["time"], table["vout"]
 
 
 def transistor_step(corner):
-    """The load-step bench's own deck, on the netlist of this corner."""
-    with open(os.path.join(ROOT, "benches", "loadstep.sp")) as handle:
-        lines = handle.read().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith((".include", ".end"))
-            or line.lower().startswith(".endc")]
-    corner.run("model_transistor_step", f".include {ROOT}/cells/ldo.spice\n" + "\n".join(body))
-    table = corner.table("loadstep.txt")
+    table = run_bench(corner, "loadstep", "model_transistor_step")
     return table["time"], table["v(vout)"]
 
 
@@ -473,6 +601,36 @@ def undershoot(time, vout):
         raise CharacteriseError(str(error)) from None
 
 
+# POWER-UP
+
+def model_powerup(corner, params):
+    table = run_model(corner, "ldo_powerup_tb.sv", "model_powerup", params)
+    return table["time"], table["vin"], table["vout"]
+
+
+def transistor_powerup(corner):
+    table = run_bench(corner, "powerup", "model_transistor_powerup")
+    return table["time"], table["v(src)"], table["v(vout)"]
+
+
+def powerup(time, supply, vout, vdd):
+    """Highest VOUT and the 10 to 90% rise time of VOUT from 0 to its final value, after a check that
+    the supply is the power-up bench's ramp."""
+    try:
+        measure.rising("power-up", time)
+        for instant, level in ((SUPPLY_RAMP / 2, vdd / 2), (time[-1], vdd)):
+            if abs(measure.value_at(time, supply, instant) - level) > 1e-3:
+                raise CharacteriseError(f"the supply is not the 0 to {vdd} V ramp in {SUPPLY_RAMP * 1e6:.3g} us")
+        final = measure.final_value(time, vout, time[-1])
+        return measure.highest(time, vout, time[0], time[-1]), rise_time(time, vout, final)
+    except measure.MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / transistors
+
+
 def main():
     try:
         corner = Corner(os.environ)
@@ -481,12 +639,20 @@ def main():
         write_parameters(params, corner, scalars, tables, grids)
         model = undershoot(*model_step(corner, params))
         transistors = undershoot(*transistor_step(corner))
-    except (CharacteriseError, OSError) as error:
+        model_peak, model_ramp = powerup(*model_powerup(corner, params), corner.vdd)
+        transistor_peak, transistor_ramp = powerup(*transistor_powerup(corner), corner.vdd)
+    except (CharacteriseError, measure.MeasureError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"undershoot_mv = {model:.6g}")
     print(f"transistor_undershoot_mv = {transistors:.6g}")
-    print(f"undershoot_error_pct = {100 * abs(model - transistors) / transistors:.6g}")
+    print(f"undershoot_error_pct = {error_pct(model, transistors):.6g}")
+    print(f"powerup_peak_v = {model_peak:.6g}")
+    print(f"transistor_powerup_peak_v = {transistor_peak:.6g}")
+    print(f"powerup_peak_error_pct = {error_pct(model_peak, transistor_peak):.6g}")
+    print(f"ramp_us = {model_ramp * 1e6:.6g}")
+    print(f"transistor_ramp_us = {transistor_ramp * 1e6:.6g}")
+    print(f"ramp_error_pct = {error_pct(model_ramp, transistor_ramp):.6g}")
     return 0
 
 

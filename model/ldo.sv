@@ -20,7 +20,7 @@ module ldo #(
   localparam int GRIDS = 2;
   localparam int GRID_POINTS = 64 * 256;
   localparam int PASS = 0, STAGE3 = 1;
-  localparam int SCALARS = 38;
+  localparam int SCALARS = 42;
 
   // Curves and two-way tables share one store, the tables after the curves.
   localparam int GRID_BASE = CURVES * POINTS;
@@ -49,10 +49,14 @@ module ldo #(
   real cout, c_wire, r_cap, r_source, r_drain;
   real r_upper, r_lower, c_bypass, c_tap;
   real n1_op, n2_op, gate_op, fb_op, vout_op; // light-load operating point
+  real release_vin, holdoff, ramp_rate;       // soft-start on a rising supply, in V, s and V/s
+  real undervoltage_vin;                      // supply below which the soft-start re-arms
   bit  [SCALARS-1:0] scalar_seen;
 
   // STATE
   real n1, n2, gate, vcap, fb, vr;
+  real vrs, ramp, waited;                   // reference seen by the pairs, its ceiling while ramping, hold-off so far
+  bit  released, ramped;
   real st1a, st1b, ff2a, ff2b, ff3a, ff3b;  // each pair's two halves behind their poles
   real ipass, idiv, icap;
   real dt, lag1a, lag1b, lag2a, lag2b, lag3a, lag3b, lag_ref;
@@ -139,6 +143,10 @@ module ldo #(
       35: return "c_fb_ref";
       36: return "p1a";
       37: return "p1b";
+      38: return "release_vin";
+      39: return "holdoff";
+      40: return "ramp_rate";
+      41: return "undervoltage_vin";
       default: return "?";
     endcase
   endfunction
@@ -225,6 +233,10 @@ module ldo #(
           "c_fb_ref":          scalar(35, key, value, c_fb_ref);
           "p1a":               scalar(36, key, value, p1a);
           "p1b":               scalar(37, key, value, p1b);
+          "release_vin":       scalar(38, key, value, release_vin);
+          "holdoff":           scalar(39, key, value, holdoff);
+          "ramp_rate":         scalar(40, key, value, ramp_rate);
+          "undervoltage_vin":  scalar(41, key, value, undervoltage_vin);
           "n1_load_start":     axis(0, N1_LOAD, value);
           "n1_load_step":      axis(1, N1_LOAD, value);
           "n1_load_count":     axis(2, N1_LOAD, value);
@@ -291,6 +303,8 @@ module ldo #(
     if (c_wire < 0 || c_gate_wire < 0 || c_bypass < 0 || c_tap < 0 || c_fb_core < 0 || c_fb_ref < 0
         || r_cap < 0 || r_source < 0 || r_drain < 0)
       $fatal(1, "ldo: a wire load or coupling in %0s is negative", path);
+    if (!(release_vin > 0 && undervoltage_vin > 0 && holdoff >= 0 && ramp_rate > 0))
+      $fatal(1, "ldo: a soft-start threshold, hold-off or rate in %0s is out of range", path);
   endtask
 
   // LOOKUP
@@ -354,28 +368,48 @@ module ldo #(
   endfunction
 
   // START
-  // From the light-load operating point when the supply is already up at the first step, else
-  // discharged with the gate at the supply.
+  // From the light-load operating point with the soft-start over when the supply is already up at
+  // the first step, else discharged with the gate at the supply and the soft-start armed.
   task automatic start();
+    vr = vref;
     if (vin > vout_op + 0.3) begin
       n1 = n1_op; n2 = n2_op; gate = gate_op; vcap = vout_op; fb = fb_op;
+      released = 1'b1; ramped = 1'b1; waited = holdoff; ramp = vref; vrs = vr;
     end else begin
       n1 = n1_op; n2 = 0.0; gate = vin; vcap = 0.0; fb = 0.0;
+      released = 1'b0; ramped = 1'b0; waited = 0.0; ramp = 0.0; vrs = 0.0;
     end
-    vr = vref;
-    st1a = 0.5 * stage1(fb - vr); st1b = st1a;
-    ff2a = 0.5 * ff2(fb - vr); ff2b = ff2a;
-    ff3a = 0.5 * ff3(fb - vr); ff3b = ff3a;
+    st1a = 0.5 * stage1(fb - vrs); st1b = st1a;
+    ff2a = 0.5 * ff2(fb - vrs); ff2b = ff2a;
+    ff3a = 0.5 * ff3(fb - vrs); ff3b = ff3a;
     ipass = 0.0;
     vout = vcap;
     started = 1'b1;
+  endtask
+
+  // SOFT-START
+  // The ramp is let go once vin passes its release point, and emptied whenever vin falls below the
+  // undervoltage point. Between the two it keeps whatever state it has.
+  task automatic soft_start();
+    if (vin < undervoltage_vin) begin
+      released = 1'b0; ramped = 1'b0; waited = 0.0; ramp = 0.0;
+    end else if (vin >= release_vin) released = 1'b1;
+    if (released && !ramped) begin
+      if (waited < holdoff) waited += dt;
+      else begin
+        ramp += ramp_rate * dt;
+        ramped = ramp >= vr;
+      end
+    end
+    vrs = ramped || ramp > vr ? vr : ramp;
   endtask
 
   // ONE STEP
   task automatic advance();
     real error, pair, vsg, source, drain, current, conductance, capacitance, dvcap, dfb;
 
-    error = fb - vr;
+    soft_start();
+    error = fb - vrs;
 
     // stage 1 into n1, an integrator with its slew limit
     pair = stage1(error);

@@ -50,12 +50,12 @@ module ldo_example_tb;
     // simulator's order of events cannot change the result.
     #0.5;
 
-    // supply ramp, 10 us to 1.8 V, then 3 us to settle
+    // supply ramp, 10 us to 1.8 V, then 10 us for the soft-start to end and VOUT to settle
     for (int i = 1; i <= 10000; i++) begin
       #1;
       vin = 1.8 * i / 10000.0;
     end
-    #3000;
+    #10000;
     hold(1000, BAND_LOW, BAND_HIGH, "after power-up");
 
     settled = vout;

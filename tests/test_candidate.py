@@ -249,8 +249,14 @@ def test_agreement_bounds():
 
 
 def test_benches_that_cannot_run_fail(tmp_path):
-    failures = candidate.run_benches(str(tmp_path), "false", 1)
+    broken = tmp_path / "broken"
+    broken.write_text("#!/bin/sh\nexit 2\n")
+    broken.chmod(0o755)
+    failures = candidate.run_benches(str(tmp_path), str(broken), 1)
     assert len(failures) == 2 * len(gmid.CORNERS)
+
+    # An end of 1 is a missed row, which leaves the figures to decide; "false" writes none.
+    assert candidate.run_benches(str(tmp_path), "false", 1) == []
     figures, netlists = candidate.read_benches(str(tmp_path))
     assert netlists == {}
     assert len(figures) == 5 * len(gmid.CORNERS)

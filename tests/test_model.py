@@ -16,6 +16,7 @@ MODEL = os.path.join(ROOT, "model", "ldo.sv")
 TYPICAL = os.path.join(ROOT, "model", "ldo_params_tt.txt")
 EXAMPLE = os.path.join(ROOT, "model", "ldo_example_tb.sv")
 DRIVE = os.path.join(ROOT, "tests", "cases", "ldo_drive_tb.sv")
+SUPPLY = os.path.join(ROOT, "tests", "cases", "ldo_supply_tb.sv")
 
 VIN = 1.8
 VREF = 0.6
@@ -64,6 +65,7 @@ BASE = {
     "n1_op": 0.6, "n2_op": 0.6, "gate_op": 1.2, "fb_op": 0.6, "vout_op": 1.2,
     "r_upper": 60e3, "r_lower": 60e3, "c_bypass": 0.11e-12, "c_tap": 0.01e-12,
     "r_source": 0.0, "r_drain": 0.0, "r_cap": 0.0, "c_wire": 2e-12, "c_gate_wire": 0.1e-12,
+    "release_vin": 1.2, "holdoff": 2e-6, "ramp_rate": 1e5, "undervoltage_vin": 1.1,
 }
 
 PATHS = {"stage1": ("it1", "gm1", 4e-4), "ff2": ("it2", "gmf2", 1.6e-4), "ff3": ("it3", "gmf3", 4e-4)}
@@ -336,6 +338,15 @@ GARBLED = [
                  id="curve a point short"),
     pytest.param(lambda lines: without(lines, "pass", 20), r"table 0 has 37 of 2 by 19 points",
                  id="table a point short"),
+    pytest.param(lambda lines: without(lines, "holdoff"), r"lacks holdoff", id="soft-start entry left out"),
+    pytest.param(lambda lines: replaced(lines, "release_vin", "release_vin 1.2V"),
+                 r"line 39 is not a name and a number", id="soft-start entry with a unit"),
+    pytest.param(lambda lines: lines + ["undervoltage_vin 1.0"], r"undervoltage_vin given twice",
+                 id="soft-start entry duplicated"),
+    pytest.param(lambda lines: replaced(lines, "ramp_rate", "ramp_rate 0"), r"soft-start .* out of range",
+                 id="ramp that never rises"),
+    pytest.param(lambda lines: replaced(lines, "holdoff", "holdoff -2e-6"), r"soft-start .* out of range",
+                 id="negative hold-off"),
 ]
 
 
@@ -344,6 +355,68 @@ def test_garbled_file_fails(tmp_path, fatal, garble, message):
     status, text = fatal(write_lines(tmp_path / "garbled.txt", garble(parameter_lines(synthetic("ff3")))))
     assert status != 0
     assert re.search(r"ldo: .*" + message, text), text
+
+
+# SOFT-START
+# The typical file with round soft-start figures: the ramp is let go at 1.2 V and takes 1 us to
+# start, then rises at 0.3 V/us, so it reaches vref 3 us after the release. The supply first rests
+# below the release point, dips to 1.15 V (above the undervoltage point of 1.1 V) and later to 1.0 V.
+
+SOFT_START = {"release_vin": 1.2, "holdoff": 1e-6, "ramp_rate": 0.3e6, "undervoltage_vin": 1.1}
+SUPPLY_RAMP = [(0, 0.0), (2000, 1.15), (6000, 1.15), (6500, 1.25), (7000, VIN),
+               (11000, VIN), (11500, 1.15), (12500, 1.15), (13000, VIN),
+               (14000, VIN), (14500, 1.0), (15500, 1.0), (16000, 1.2), (16500, VIN)]  # ns, V
+
+
+@pytest.fixture(scope="module")
+def supply_run(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("supply")
+    binary = str(directory / "supply.vvp")
+    status, text = run([tool("iverilog"), "-g2012", "-o", binary, MODEL, SUPPLY])
+    assert status == 0, text
+
+    with open(TYPICAL) as handle:
+        lines = handle.read().splitlines()
+    for name, value in SOFT_START.items():
+        lines = replaced(lines, name, f"{name} {value!r}")
+    assert sum(line.split()[:1] == [name] for line in lines for name in SOFT_START) == len(SOFT_START)
+    params = write_lines(directory / "soft_start.txt", lines)
+    supply = write_lines(directory / "supply.txt", [f"{t} {level!r}" for t, level in SUPPLY_RAMP])
+    out = directory / "supply_out.txt"
+    status, text = run([tool("vvp"), "-n", binary, f"+ldo_params={params}", f"+supply={supply}", f"+out={out}",
+                        "+stop_ns=20000"])
+    assert status == 0 and "FATAL" not in text, text
+    table = measure.read_table(out)
+    measure.rising("supply run", table["time"])
+    return table
+
+
+def during(table, start_us, stop_us):
+    inside = (table["time"] >= start_us * 1e-6) & (table["time"] <= stop_us * 1e-6)
+    assert inside.sum() >= 10
+    return table["vrs"][inside]
+
+
+def test_reference_is_held_below_the_release_point_and_through_the_hold_off(supply_run):
+    # released at 6.25 us, when the supply passes 1.2 V, and ramping from 7.25 us
+    assert np.max(np.abs(during(supply_run, 0, 7.24))) == 0.0
+    assert 0 < np.interp(7.3e-6, supply_run["time"], supply_run["vrs"]) < 0.02
+
+
+def test_reference_ramps_at_its_rate(supply_run):
+    time, vrs = supply_run["time"], supply_run["vrs"]
+    assert np.interp(8.25e-6, time, vrs) == pytest.approx(0.3, abs=2e-3)
+    assert np.interp(7.75e-6, time, vrs) == pytest.approx(0.15, abs=2e-3)
+    assert np.max(np.abs(during(supply_run, 9.5, 14.43) - VREF)) < 2e-3
+    band = (supply_run["time"] >= 10e-6) & (supply_run["time"] <= 11e-6)
+    assert np.all((supply_run["vout"][band] > 1.164) & (supply_run["vout"][band] < 1.236))
+
+
+def test_dip_below_the_undervoltage_point_rearms(supply_run):
+    # the supply falls through 1.1 V at 14.4375 us and is back at 1.2 V at 16 us
+    assert np.max(np.abs(during(supply_run, 14.45, 16.99))) == 0.0
+    assert np.interp(18e-6, supply_run["time"], supply_run["vrs"]) == pytest.approx(0.3, abs=2e-3)
+    assert np.max(np.abs(during(supply_run, 19.3, 20) - VREF)) < 2e-3
 
 
 # EXAMPLE TESTBENCH

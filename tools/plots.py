@@ -188,16 +188,26 @@ def supply_waveform(bench, filename, title, name, subject, stop=None):
 
 def brownout():
     return supply_waveform("plot_brownout", "brownout.txt",
-                           "Brown-out, supply dip from 1.8 to 1.25 V, 5 mA load, tt", "brownout.png",
-                           "VIN and VOUT as the supply dips from 1.8 to 1.25 V for 10 us and comes back, "
-                           "5 mA load, tt.")
+                           "Brown-out, supply dips from 1.8 to 1.25 V and to 1.0 V, 5 mA load, tt", "brownout.png",
+                           "VIN and VOUT as the supply dips from 1.8 to 1.25 V for 10 us and comes back, then to "
+                           "1.0 V for 10 us, which re-arms the soft-start, 5 mA load, tt.")
 
 
 def powerup():
-    return supply_waveform("plot_powerup", "powerup.txt",
-                           "Power-up, supply ramp 0 to 1.8 V in 10 us, 1 mA load, tt (first 20 us of 60 us)",
-                           "powerup.png", "VIN and VOUT as the supply ramps from 0 to 1.8 V in 10 us, 1 mA load, "
-                           "tt, over the first 20 us of the 60 us run.", stop=20e-6)
+    benches = (("plot_powerup", "powerup.txt", "10 us"), ("plot_powerup_fast", "powerup_fast.txt", "1 us"))
+    figure, axes = new_figure()
+    for bench, filename, ramp in benches:
+        check_extracted(bench)
+        time, source, vout = transient(bench, "tt", filename, "v(src)", "v(vout)")
+        axes.plot(time * 1e6, source, label=f"VIN, {ramp} ramp", linewidth=1, linestyle="--")
+        axes.plot(time * 1e6, vout, label=f"VOUT, {ramp} ramp", linewidth=1)
+    axes.set_xlim(0, 30)
+    labelled(axes, "Power-up, supply ramps of 1 and 10 us to 1.8 V, 1.2 kOhm load, tt (first 30 us of 60 us)",
+             "time (us)", "voltage (V)")
+    run = "; ".join(command(bench, ("tt",)) for bench, _, _ in benches)
+    save(figure, "powerup.png", run)
+    return caption("powerup.png", "VIN and VOUT as the supply ramps from 0 to 1.8 V in 1 us and in 10 us, "
+                   "1.2 kOhm load, tt, over the first 30 us of the 60 us runs.", run)
 
 
 def model():

@@ -154,12 +154,24 @@ Inside, the loop as built is integrated at a fixed step:
 - The pass current is a two-way table over VSG and VSD, with the drops of the source and drain lines.
 - The output node holds the 300 pF capacitor behind 1 Ohm with its 2 pF wire, the divider with its bypass, and the load.
 - The reference pin sits behind REF_OHMS and is kicked by fb through the input pairs.
+- The soft-start holds the reference that the pairs see (vrs) at 0 on a rising supply. Once vin passes release_vin, the model waits for holdoff and then ramps vrs at ramp_rate until it meets the reference pin. Whenever vin falls below undervoltage_vin, vrs returns to 0 and the sequence starts again.
 
-Every parameter comes from block simulations of the extracted ldo_core and the schematic ldo_pass, ldo_divider and ldo_cout at one corner, made by model/characterise.py. It holds n1, n2 and gate with sources and sweeps fb, n1, n2 and gate for the curves, reads capacitances and the pairs' poles from AC runs, and sweeps the pass device over VSG and VSD. The operating point of the whole regulator at 0.1 mA gives the model's starting point. The model starts there when the supply is up at its first step, and discharged otherwise.
+Every parameter comes from block simulations of the extracted ldo_core and the schematic ldo_pass, ldo_divider and ldo_cout at one corner, made by model/characterise.py. It holds n1, n2 and gate with sources and sweeps fb, n1, n2 and gate for the curves, reads capacitances and the pairs' poles from AC runs, and sweeps the pass device over VSG and VSD. The operating point of the whole regulator at 0.1 mA gives the model's starting point. The model starts there, with the soft-start over, when the supply is up at its first step. Otherwise it starts discharged with the soft-start armed.
 
-The sign-off runs this characterisation at every corner as the command bench `model`. It writes the parameter file into the run folder, runs the model through the 0.1 to 5 mA step with 100 ns edges, runs the transistors through the same step, and prints both undershoots and their difference. `make model-params` rewrites the typical file. A file for another corner is ldo_params.txt in the model bench's run folder of that corner (`signoff sim signoff/ldo.toml model --corner ss_cold`).
+The soft-start entries come from ldo_core alone with fb following vrs and the gate held 0.6 V under vin, as in benches/softstart.sp. The supply first ramps from 0 to vdd in 10 us, as in the power-up bench, and then falls at 1 mV/us.
 
-The model leaves out reverse conduction of the pass device (VOUT above VIN), the bias and amplifier at supplies far below 1.62 V (they keep their currents at the characterised supply), noise, and the drain-gate charge of the stage 1 pair. It is 4 to 13 mV light on the undershoot at the fast corners (see the note on the model's stage 1 lag).
+| Entry | tt | Measured as |
+|---|---|---|
+| release_vin | 1.503 V | VIN when the ramp node (r in ldo_softstart) rises through 50 mV on the 10 us ramp |
+| holdoff | 2.10 us | time from that instant to the start of the vrs ramp, its 10 to 90% line taken back to 0 |
+| ramp_rate | 0.101 V/us | 80% of the final vrs over its 10 to 90% time |
+| undervoltage_vin | 1.093 V | VIN at which vrs falls through half its value on the falling supply |
+
+release_vin is taken on the 10 us ramp, so it carries the bias's own start-up delay on that ramp (1.27 V on the schematic core at tt). A supply of another slope can release the transistors' ramp at another VIN.
+
+The sign-off runs this characterisation at every corner as the command bench `model`. It writes the parameter file into the run folder, runs the model through the 0.1 to 5 mA step with 100 ns edges, runs the transistors through the same step, and prints both undershoots and their difference. It then powers both up as benches/powerup.sp does (0 to vdd in 10 us, 1.2 kOhm load, 60 us) and prints the highest VOUT and the 10 to 90% rise time of VOUT from 0 to its final value (the mean of the last 0.5 us), each with its difference. The 10% instant is the last rise of VOUT through 10% before it first reaches 90%, so that a bump ahead of the ramp does not count. `make model-params` rewrites the typical file. A file for another corner is ldo_params.txt in the model bench's run folder of that corner (`signoff sim signoff/ldo.toml model --corner ss_cold`).
+
+The model leaves out reverse conduction of the pass device (VOUT above VIN), the bias and amplifier at supplies far below 1.62 V (they keep their currents at the characterised supply), noise, and the drain-gate charge of the stage 1 pair. At power-up this gives the model a bump of VOUT to 0.22 V at a VIN of 0.83 V, where the transistors stay at 0. The transistors' own bump when the bias starts (0.64 V at a VIN of 1.48 V at tt) is not in the model. At tt both bumps end before the ramp. The model is 4 to 13 mV light on the undershoot at the fast corners (see the note on the model's stage 1 lag).
 
 | Corner | Model undershoot (mV) | Transistor undershoot (mV) | Difference (%) |
 |---|---|---|---|
@@ -169,6 +181,16 @@ The model leaves out reverse conduction of the pass device (VOUT above VIN), the
 | ff_res_high | 166.1 | 179.5 | 7.48 |
 
 The table above is from the model bench in the sign-off run at commit c8b3e16, each corner at its own supply and temperature. The specification allows 20%.
+
+| Corner | Model peak (V) | Transistor peak (V) | Model rise (us) | Transistor rise (us) | Rise difference (%) |
+|---|---|---|---|---|---|
+| tt | 1.2004 | 1.2006 | 4.712 | 4.692 | 0.43 |
+| ss_cold | 1.1997 | 1.2003 | 7.783 | 7.543 | 3.19 |
+| ff_hot | 1.2021 | 1.2021 | 3.115 | 5.525 | 43.6 |
+| ff_res_high | 1.2021 | 1.2021 | 4.410 | 7.669 | 42.5 |
+| ss_res_low | 1.1998 | 1.2019 | 5.633 | 5.382 | 4.65 |
+
+The power-up figures at tt are from `make model-params` (the model bench at tt with ldo_core extracted and LVS-matched) on the working tree after commit e26c8ca, which also wrote model/ldo_params_tt.txt. The same run gave 126.5 mV of undershoot on the model against 131.2 mV on the transistors (3.61%). The other corners are from `signoff sim signoff/ldo.toml model --corner ss_cold,ff_hot,ff_res_high,ss_res_low -j 2` on the same tree. The rows model_powerup_peak and model_ramp allow 20% at tt only. At the fast corners the transistors' bump when the bias starts does not fall back under 10% of VOUT before the ramp, so their rise time counts from the bump (see the note on the model's power-up bump).
 
 ## Layout
 

@@ -8,7 +8,7 @@ Fix:
 
 After the fix the peak is at most 192 mV and the settling at most 1.47 us at tt, ss_cold, ff_hot and ff_res_high over both supply and temperature ends (extracted core, with the stage 1 tail of the note on PSRR; see the README table for the sign-off run).
 
-The slow, low-sheet crossing still misses the peak: 247.6 mV at 1.98 V and 85 C (`make crossings`, recorded under Crossings in the runs named by the design review). Three attempts are recorded, each with the stage 1 tail at a third of a unit:
+The slow, low-sheet crossing still misses the peak: 247.6 mV at 1.98 V and 85 C (`make crossings`, recorded under Crossings in the runs named by the design review). It is now the corner ss_res_low of the sign-off. The first three attempts were made with the stage 1 tail at a third of a unit:
 
 | Attempt | Change | Peak at ss, low-sheet, 1.98 V, 85 C (mV) | Other effect |
 |---|---|---|---|
@@ -17,3 +17,13 @@ The slow, low-sheet crossing still misses the peak: 247.6 mV at 1.98 V and 85 C 
 | 3 | XMp2 at 10 units | 184 | accuracy error at 1.62 V, -40 C and 5 mA rose from 0.35 to 1.5%, dropout to 152 mV; rejected |
 
 It stays in signoff/pending with its figure. The low-sheet crossing carries the largest bias current, so XMp2 there outweighs the ff2 tail by the same ratio as everywhere, and only a ratio of XMp2 to ff2 below one clears it, which attempt 3 showed the accuracy cannot afford at the cold end.
+
+With the soft-start, the dropout flag and the n1 ceiling in, the slow, low-sheet corner still peaks at 241 mV at 1.98 V and 85 C (schematic, `signoff sim signoff/ldo.toml brownout --schematic` on the cells of that change). In that dip VOUT sits at 1.18 V, 10 mV of error winds n1 down 170 mV without reaching the floor, and the flag does not set. When the supply returns, the ff2 and ff3 tails have no headroom while vin climbs with fb high (XMtf2 gives 7 of its 17 uA at VIN = 1.47 V), so n2 stays high until stage 1 has recharged n1.
+
+| Attempt | Change | Peak at ss_res_low, 1.98 V, 85 C (mV) | Other effect |
+|---|---|---|---|
+| 4 | soft-start, flag and ceiling | 241.4 | every other corner met |
+| 5 | ff2 tail 20 units | 212.5 | margin and PSRR lost, see the note on the release dip |
+| 6 | XMtf2 as three units of W 2, L 1 for less saturation voltage | 223.3 | none |
+
+The row brownout_peak stays in signoff/pending for this corner.
