@@ -77,7 +77,7 @@ error-budget: layout
 # DATASHEET TABLE
 # Every bench at the typical point (tt, 1.8 V, 27 C), then the table against the last whole
 # sign-off run of both configurations (make signoff).
-TYPICAL_BENCHES := powerup accuracy dropout iq loadstep stability psrr powerup_slow brownout bias model
+TYPICAL_BENCHES := powerup powerup_fast accuracy dropout iq loadstep stability psrr powerup_slow brownout bias model
 
 datasheet-table: layout
 	$(SIGNOFF) sim signoff/ldo.toml $(TYPICAL_BENCHES) --corner tt --at vdd=1.8 --at temp=27 --samples 0 \

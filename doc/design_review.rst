@@ -122,7 +122,7 @@ The regulator with ldo_core drawn was reviewed again by reading its netlists, la
      - VOUT follows VIN at power-up. The bias starts near 1.38 V with fb at 0, so ff3 and stage 3 pull the gate down while the main path sits at its floor: 1.410 to 1.507 V on the 10 us ramp, up to 1.85 V on a 1 us ramp (ff_hot, 1.98 V, 85 C).
      - serious
      - ldo_softstart holds vrs at vss until the bias runs and the ramp has passed the follower's threshold, then ramps it to vref; stage 1, ff2 and ff3 take vrs in place of vref.
-     - rows powerup_peak, powerup_fast_peak and powerup_slow_peak (at most 1.26 V) at every corner, supply and temperature end; the fault soft_start_hold.
+     - rows powerup_peak, powerup_fast_peak and powerup_slow_peak (at most 1.26 V) at every corner, supply and temperature end; the fault soft_start_switch.
    * - 20
      - VOUT rings under its final value after a load release: 102.6 mV at ff_res_high, 1.62 V, 85 C, 85 to 96 mV at tt and ff_hot at 85 C.
      - serious
@@ -147,7 +147,7 @@ The regulator with ldo_core drawn was reviewed again by reading its netlists, la
      - vrs is not driven during the hold-off and the ramp; the pairs' gate capacitance carries it up with VOUT. Power-up peaks of 1.52 to 1.96 V at the slow corners.
      - fatal
      - vrs is held until r passes the follower's threshold, a sink drives it during the ramp, and the switch is ten units wide (``doc/notes/soft-start-floating-reference.md``).
-     - the power-up peak rows; the fault soft_start_hold.
+     - the power-up peak rows; the fault soft_start_switch.
    * - 25
      - The flag's action on r can pull VOUT to 0 V in a 1.25 V dip at ss_res_low, and the flag chatters in a long hold.
      - fatal

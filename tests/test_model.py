@@ -16,7 +16,6 @@ MODEL = os.path.join(ROOT, "model", "ldo.sv")
 TYPICAL = os.path.join(ROOT, "model", "ldo_params_tt.txt")
 EXAMPLE = os.path.join(ROOT, "model", "ldo_example_tb.sv")
 DRIVE = os.path.join(ROOT, "tests", "cases", "ldo_drive_tb.sv")
-SUPPLY = os.path.join(ROOT, "tests", "cases", "ldo_supply_tb.sv")
 
 VIN = 1.8
 VREF = 0.6
@@ -369,26 +368,15 @@ SUPPLY_RAMP = [(0, 0.0), (2000, 1.15), (6000, 1.15), (6500, 1.25), (7000, VIN),
 
 
 @pytest.fixture(scope="module")
-def supply_run(tmp_path_factory):
+def supply_run(drive, tmp_path_factory):
     directory = tmp_path_factory.mktemp("supply")
-    binary = str(directory / "supply.vvp")
-    status, text = run([tool("iverilog"), "-g2012", "-o", binary, MODEL, SUPPLY])
-    assert status == 0, text
-
     with open(TYPICAL) as handle:
         lines = handle.read().splitlines()
     for name, value in SOFT_START.items():
         lines = replaced(lines, name, f"{name} {value!r}")
     assert sum(line.split()[:1] == [name] for line in lines for name in SOFT_START) == len(SOFT_START)
     params = write_lines(directory / "soft_start.txt", lines)
-    supply = write_lines(directory / "supply.txt", [f"{t} {level!r}" for t, level in SUPPLY_RAMP])
-    out = directory / "supply_out.txt"
-    status, text = run([tool("vvp"), "-n", binary, f"+ldo_params={params}", f"+supply={supply}", f"+out={out}",
-                        "+stop_ns=20000"])
-    assert status == 0 and "FATAL" not in text, text
-    table = measure.read_table(out)
-    measure.rising("supply run", table["time"])
-    return table
+    return drive("supply", params, [(t, level, VREF, LIGHT) for t, level in SUPPLY_RAMP], 20000)
 
 
 def during(table, start_us, stop_us):

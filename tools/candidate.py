@@ -447,15 +447,21 @@ def gate_load_deck(cells, corner_name):
     return "\n".join(lines) + "\n", vectors
 
 
-def build_gate_load(folder, cells, corner_name):
-    deck, vectors = gate_load_deck(cells, corner_name)
-    run_folder = os.path.join(folder, "cell", "run", f"gate_load_{corner_name}")
+def cell_sweep(folder, label, corner_name, deck, vectors):
+    """Runs one DC deck of the cell in its own folder and returns its sweep, every vector present."""
+    run_folder = os.path.join(folder, "cell", "run", f"{label.replace(' ', '_')}_{corner_name}")
     prepare_run(run_folder)
     sweep, = gmid.run_deck(deck, run_folder, 1)
     require_mode(run_folder)
     missing = [vector for vector in vectors if vector not in sweep]
     if missing:
-        raise gmid.TableError(f"gate load sweep at {corner_name} lacks {', '.join(missing)}")
+        raise gmid.TableError(f"{label} sweep at {corner_name} lacks {', '.join(missing)}")
+    return sweep
+
+
+def build_gate_load(folder, cells, corner_name):
+    deck, vectors = gate_load_deck(cells, corner_name)
+    sweep = cell_sweep(folder, "gate load", corner_name, deck, vectors)
 
     # ngspice gives the intrinsic capacitances as charge derivatives, so a positive one reads negative
     columns = [sweep["v-sweep"], sweep[f"v({cells.erramp['xmrep']['nodes'][0]})"], sweep["i(vgate)"]]
@@ -541,13 +547,7 @@ def amplifier_deck(cells, corner_name):
 
 def build_amplifier(folder, cells, corner_name):
     deck, vectors, opens = amplifier_deck(cells, corner_name)
-    run_folder = os.path.join(folder, "cell", "run", f"amplifier_{corner_name}")
-    prepare_run(run_folder)
-    sweep, = gmid.run_deck(deck, run_folder, 1)
-    require_mode(run_folder)
-    missing = [vector for vector in vectors if vector not in sweep]
-    if missing:
-        raise gmid.TableError(f"amplifier run at {corner_name} lacks {', '.join(missing)}")
+    sweep = cell_sweep(folder, "amplifier", corner_name, deck, vectors)
     fb = sweep["v-sweep"]
     if abs(fb[0] - (VREF - FB_SPAN)) > 1e-6 or abs(fb[-1] - (VREF + FB_SPAN)) > 1e-6:
         raise gmid.TableError(f"amplifier run at {corner_name} did not cover fb {VREF:g} V +- {FB_SPAN:g} V")

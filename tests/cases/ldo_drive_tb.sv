@@ -76,14 +76,14 @@ module ldo_drive_tb;
     read_drive(drive);
     fd = $fopen(out, "w");
     if (fd == 0) $fatal(1, "ldo_drive_tb: cannot write %0s", out);
-    $fwrite(fd, "time vout gate n2 n1 fb\n");
+    $fwrite(fd, "time vin vout gate n2 n1 fb vrs\n");
     apply(0.0);
     #0.05;
     for (step = 0; step <= 10 * stop_ns; step++) begin
       apply($realtime);
       if (step > 0 && step % 10 == 0)
-        $fwrite(fd, "%.6e %.9e %.9e %.9e %.9e %.9e\n", ($realtime - 0.05) * 1e-9, vout, dut.gate, dut.n2, dut.n1,
-                dut.fb);
+        $fwrite(fd, "%.6e %.9e %.9e %.9e %.9e %.9e %.9e %.9e\n", ($realtime - 0.05) * 1e-9, vin, vout, dut.gate,
+                dut.n2, dut.n1, dut.fb, dut.vrs);
       #0.1;
     end
     $fclose(fd);

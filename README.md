@@ -4,7 +4,9 @@ gatefeed_ldo is a capacitor-less low-dropout regulator on SKY130 that supplies 1
 
 The error amplifier has three stages and no compensation capacitor. A PMOS-input five-transistor first stage gives the DC gain, and two common-source stages follow it. Two feed-forward transconductors take the same inputs. ff2 injects into the second stage output, and ff3, folded through current mirrors, drives the pass-device gate directly. The fast ff3 path sets the crossover and the main path takes over below it, so the loop answers a load step within a few ns while keeping its DC accuracy.
 
-The gate is loaded by a resistor and a one-finger replica of the pass device, so that the crossover moves less than the pass device's gm does. A cascode gated by the reference takes the replica's drain, which keeps the replica in step with the pass device at 1.62 V, where DIBL would otherwise double its current. A floor on the first stage's output keeps the main path from winding up in dropout, so the regulator lets go of the gate within about 1.5 us when the supply comes back after a brown-out.
+The gate is loaded by a resistor and a one-finger replica of the pass device, so that the crossover moves less than the pass device's gm does. A cascode gated by the reference takes the replica's drain, which keeps the replica in step with the pass device at 1.62 V, where DIBL would otherwise double its current. A floor and a ceiling on the first stage's output keep the main path from winding far from its working point, so the regulator lets go of the gate within about 1.5 us when the supply comes back after a brown-out.
+
+A soft-start cell holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the 0.6 V reference, so VOUT comes up along a ramp instead of following the supply. An undervoltage detector re-arms the ramp when the supply falls below about 1.1 V, where the bias can no longer run, and a dropout flag (port dropout of ldo_core) marks a brown-out below the regulation point that has lasted longer than a load-step recovery.
 
 ```
             VIN ──────────────┬───────────────────────┬───────────┐
@@ -14,14 +16,15 @@ The gate is loaded by a resistor and a one-finger replica of the pass device, so
    fb ──────────┘     │ st1→st2→st3  │          └─────┬─────┘     │
     ▲                 │ ff2→n2 ff3→gate            VOUT ├──► load  │
     │                 └──────▲───────┘                │           │
-    │                  pbias │ nbias           ┌──────┴─────┐ ┌───┴──────┐
+    │            pbias nbias │ vrs             ┌──────┴─────┐ ┌───┴──────┐
     │                 ┌──────┴───────┐         │ ldo_divider│ │ ldo_cout │
     │                 │ ldo_bias     │         └──────┬─────┘ │ 300 pF   │
-    │                 └──────────────┘                │       └────┬─────┘
+    │                 │ ldo_softstart├─► dropout      │       └────┬─────┘
+    │                 └──────────────┘                │            │
     └─────────────────────────────────────────────── fb           VSS
 ```
 
-ldo_bias and ldo_erramp together form ldo_core, which is drawn in Magic from the kit's device generators (layout/ldo_core.tcl) with a common-centroid input pair. ldo_pass, ldo_divider and ldo_cout stay schematic, with estimated wire loads. ldo is the top level, with ports vin, vss, vref and vout. The 0.6 V reference comes from outside the IP.
+ldo_bias, ldo_softstart and ldo_erramp together form ldo_core, which is drawn in Magic from the kit's device generators (layout/ldo_core.tcl) with a common-centroid input pair. ldo_erramp takes vrs from ldo_softstart on its stage 1, ff2 and ff3 inputs. ldo_pass, ldo_divider and ldo_cout stay schematic, with estimated wire loads. ldo is the top level, with ports vin, vss, vref and vout. The 0.6 V reference comes from outside the IP.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
 
@@ -80,7 +83,7 @@ iverilog -g2012 -o build/example model/ldo.sv model/ldo_example_tb.sv && vvp -n 
 
 The datasheet (doc/datasheet.md) describes the model, its parameters and how far it agrees with the transistors.
 
-`make` builds the gm/ID tables and the ldo_core layout under build/. `make signoff` runs the whole sign-off of both configurations, as CI does: signoff/ldo_core.toml judges the drawn core alone (DRC, LVS, extraction, its stage 3 ceiling row and the planted layout fault), and signoff/ldo.toml runs every row of the specification on the regulator with the extracted core. `make crossings` runs each block's shortest bench at the process and passive crossings outside CI. `make headroom`, `make ff3-sweep` and `make pass-pole` are the runs that the design review asked for. `make candidate` and `make candidate-check` stop, because the loop model has no cascoded replica (see the note on the loop model in doc/notes). `make picture` redraws the layout picture above. `make plots` draws the datasheet's curves from fresh simulations, `make model-params` rewrites the typical parameter file from the model bench's block simulations, `make error-budget` runs the accuracy bench at every corner and the 100-sample mismatch run and prints the accuracy budget, and `make datasheet-table` runs every bench at the typical point and prints the datasheet's table against the last `make signoff`.
+`make` builds the gm/ID tables and the ldo_core layout under build/. `make signoff` runs the whole sign-off of both configurations, as CI does: signoff/ldo_core.toml judges the drawn core alone (DRC, LVS, extraction, its stage 3 ceiling row and the planted layout fault), and signoff/ldo.toml runs every row of the specification on the regulator with the extracted core. `make crossings` runs each block's shortest bench at the two process and passive crossings, which are also corners of the sign-off. `make headroom`, `make ff3-sweep` and `make pass-pole` are the runs that the design review asked for. `make candidate` searches the loop model's grid, and `make candidate-check` evaluates the loop model on the cells as drawn and fails unless it agrees with the stability and loadstep benches within 3 degrees and 10% at tt, ss_cold and ff_hot (doc/review_runs.md). `make picture` redraws the layout picture above. `make plots` draws the datasheet's curves from fresh simulations, `make model-params` rewrites the typical parameter file from the model bench's block simulations, `make error-budget` runs the accuracy bench at every corner and the 100-sample mismatch run and prints the accuracy budget, and `make datasheet-table` runs every bench at the typical point and prints the datasheet's table against the last `make signoff`.
 
 ## Tools
 
@@ -95,6 +98,6 @@ The project needs ngspice, Magic, Netgen and KLayout, Icarus Verilog and Verilat
 | model/ | the real-number model, its typical parameter file, the script that takes its parameters from block simulations, and its testbenches |
 | benches/ | ngspice testbenches, one per bench, and `measure.py`, which takes their figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | gm/ID tables, loop model and candidate search, headroom listing, ff3 sweep, crossings configuration, layout picture, datasheet plots, error budget and datasheet table |
+| tools/ | gm/ID tables, loop model and candidate search, headroom listing, ff3 sweep, layout picture, datasheet plots, error budget and datasheet table |
 | tests/ | pytest tests, with hand-written inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the datasheet and its plots, the design review table, and notes on each design failure met |

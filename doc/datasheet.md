@@ -14,10 +14,11 @@ The error amplifier has three stages and no compensation capacitor. A PMOS-input
    fb ──────────┘     │ st1→st2→st3  │          └─────┬─────┘     │
     ▲                 │ ff2→n2 ff3→gate            VOUT ├──► load  │
     │                 └──────▲───────┘                │           │
-    │                  pbias │ nbias           ┌──────┴─────┐ ┌───┴──────┐
+    │            pbias nbias │ vrs             ┌──────┴─────┐ ┌───┴──────┐
     │                 ┌──────┴───────┐         │ ldo_divider│ │ ldo_cout │
     │                 │ ldo_bias     │         └──────┬─────┘ │ 300 pF   │
-    │                 └──────────────┘                │       └────┬─────┘
+    │                 │ ldo_softstart├─► dropout      │       └────┬─────┘
+    │                 └──────────────┘                │            │
     └─────────────────────────────────────────────── fb           VSS
 ```
 

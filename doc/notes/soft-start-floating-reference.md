@@ -9,4 +9,4 @@ Fix:
 - A sink of a seventh of a unit keeps vrs driven both ways during the ramp and turns off only when r is within an lvt threshold of vin.
 - XMsw is ten units wide, so it is a low-impedance path to vref even close to its threshold.
 
-The power-up peak is now at most 1.2115 V on the 10 us and the 1 us ramps at every corner, supply and temperature end (schematic, `signoff sim signoff/ldo.toml powerup powerup_fast --schematic` on the cells of this change). The planted fault soft_start_hold puts the hold back on the bias alone and is caught by the power-up peak rows.
+The power-up peak is now at most 1.2115 V on the 10 us and the 1 us ramps at every corner, supply and temperature end (schematic, `signoff sim signoff/ldo.toml powerup powerup_fast --schematic` on the cells of this change). The hold alone is not what guards the ramp on the drawn core: with XMhd back on the bias detector, the ramping sink still holds vrs down, and the extracted core peaks at 1.2025 V (the first planted fault, which no row caught in the sign-off run). The planted fault soft_start_switch instead ties the switch gate to vin, so vrs steps to vref when the hold lets go; it peaks at 1.49 V on the 1 us ramp and fails the power-up peak rows.
