@@ -57,7 +57,8 @@ plots: layout picture
 	$(SIGNOFF) sim tools/plots.toml plot_psrr --corner tt -j 2
 	$(SIGNOFF) sim tools/plots.toml plot_dropout --corner tt,ss_cold -j 2
 	$(SIGNOFF) sim tools/plots.toml plot_brownout --corner tt -j 2
-	$(SIGNOFF) sim tools/plots.toml plot_powerup plot_powerup_fast --corner tt -j 2
+	$(SIGNOFF) sim tools/plots.toml plot_powerup --corner tt -j 2
+	$(SIGNOFF) sim tools/plots.toml plot_powerup_fast --corner tt -j 2
 	$(SIGNOFF) sim tools/plots.toml model --corner tt -j 2
 	$(PYTHON) tools/plots.py
 
@@ -76,12 +77,13 @@ error-budget: layout
 
 # DATASHEET TABLE
 # Every bench at the typical point (tt, 1.8 V, 27 C), then the table against the last whole
-# sign-off run of both configurations (make signoff).
+# sign-off run of both configurations (make signoff). signoff sim ends with 1 when a pending row
+# is missed at that point, which still leaves its figure for the table; a worse end stops here.
 TYPICAL_BENCHES := powerup powerup_fast accuracy dropout iq loadstep stability psrr powerup_slow brownout bias model
 
 datasheet-table: layout
 	$(SIGNOFF) sim signoff/ldo.toml $(TYPICAL_BENCHES) --corner tt --at vdd=1.8 --at temp=27 --samples 0 \
-		--out build/signoff/typical -j 4
+		--out build/signoff/typical -j 4; status=$$?; [ $$status -le 1 ]
 	$(PYTHON) tools/datasheet_table.py build/signoff/typical/spec/values.csv \
 		build/signoff/ldo/spec/values.csv build/signoff/ldo_core/spec/values.csv
 

@@ -156,7 +156,7 @@ The regulator with ldo_core drawn was reviewed again by reading its netlists, la
    * - 26
      - The flag misses real dropout when the stage 1 tail has no headroom at 1.25 V, and clears at power-up before VOUT is valid.
      - serious
-     - The flag now marks dropout of the loop only (more than 3% low in the 1.25 V hold at ss_cold and ss_res_low); a power-good window for the retention mode's ready is left to that mode, which compares VOUT with its band.
+     - Partly mended: the clamp current is sensed through an lvt diode that keeps the floor's headroom, and the flag clears only when the clamp falls under a tenth of the tail. It still misses the hold at 1.25 V at ss_cold (VOUT 9.6% low, clamp under the 40% that sets it), and sets at ss_res_low (15% low). A power-good window for the retention mode's ready is left to that mode, which compares VOUT with its band (``doc/notes/dropout-flag.md``).
      - the 200 us hold at 1.25 V run while designing; none in CI yet.
    * - 27
      - Re-arming on a 1.0 V dip makes the 2 us settling row unreachable.

@@ -204,7 +204,7 @@ def powerup():
     axes.set_xlim(0, 30)
     labelled(axes, "Power-up, supply ramps of 1 and 10 us to 1.8 V, 1.2 kOhm load, tt (first 30 us of 60 us)",
              "time (us)", "voltage (V)")
-    run = "; ".join(command(bench, ("tt",)) for bench, _, _ in benches)
+    run = " and ".join(command(bench, ("tt",)) for bench, _, _ in benches)
     save(figure, "powerup.png", run)
     return caption("powerup.png", "VIN and VOUT as the supply ramps from 0 to 1.8 V in 1 us and in 10 us, "
                    "1.2 kOhm load, tt, over the first 30 us of the 60 us runs.", run)

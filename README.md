@@ -6,7 +6,7 @@ The error amplifier has three stages and no compensation capacitor. A PMOS-input
 
 The gate is loaded by a resistor and a one-finger replica of the pass device, so that the crossover moves less than the pass device's gm does. A cascode gated by the reference takes the replica's drain, which keeps the replica in step with the pass device at 1.62 V, where DIBL would otherwise double its current. A floor and a ceiling on the first stage's output keep the main path from winding far from its working point, so the regulator lets go of the gate within about 1.5 us when the supply comes back after a brown-out.
 
-A soft-start cell holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the 0.6 V reference, so VOUT comes up along a ramp instead of following the supply. An undervoltage detector re-arms the ramp when the supply falls below about 1.1 V, where the bias can no longer run, and a dropout flag (port dropout of ldo_core) marks a brown-out below the regulation point that has lasted longer than a load-step recovery.
+A soft-start cell holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the 0.6 V reference, so VOUT comes up along a ramp instead of following the supply. An undervoltage detector re-arms the ramp when the supply falls below about 1.1 V, where the bias can no longer run, and a dropout flag (port dropout of ldo_core) marks a brown-out below the regulation point that has lasted longer than a load-step recovery, once the first stage's floor clamp carries more than 40% of its tail (it misses a dip to 1.25 V at ss_cold, where that tail has lost its headroom).
 
 ```
             VIN ──────────────┬───────────────────────┬───────────┐
@@ -30,36 +30,51 @@ ldo_bias, ldo_softstart and ldo_erramp together form ldo_core, which is drawn in
 
 ## Results
 
-Every locked row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly) and ff_res_high (ff, 1.62 V, 85 C, high-sheet poly, the crossing kept as a corner), with the rows' own supply and temperature sweeps. The figures come from the whole sign-off run (`.ci/run` on a fresh clone) at commit c8b3e16. ldo_core (bias and error amplifier) is simulated as its extracted layout, capacitance only; ldo_pass, ldo_divider and ldo_cout are schematic with estimated wire loads. Every transistor figure below is on that mix and marked "extracted core". The model's figures come from the real-number model, with parameters from block simulations of the same netlists at the same corner.
+Every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly), ff_res_high (ff, 1.62 V, 85 C, high-sheet poly) and ss_res_low (ss, 1.62 V, -40 C, low-sheet poly), with the rows' own supply and temperature sweeps. The two crossings of process and passives are corners of the sign-off. The figures come from the whole sign-off run of both configurations (`make signoff`) at commit f7e3b9f; `.ci/run` runs the same. ldo_core (bias, soft-start and error amplifier) is simulated as its extracted layout, capacitance only; ldo_pass, ldo_divider and ldo_cout are schematic with estimated wire loads. Every transistor figure below is on that mix and marked "extracted core". The model's figures come from the real-number model, with parameters from block simulations of the same netlists at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VOUT after power-up, 1 mA load, typical | 1.164 to 1.236 | 1.1997 | V | tt | 1.1997 | 1.1997 | met, extracted core |
-| VOUT after power-up, 1 mA load | 1.164 to 1.236 | 1.1995 | V | ss_cold, -40 C, 1.62 V | 1.1995 | 1.1999 | met, extracted core |
-| Start-up, VIN at 1.62 V to VOUT within 3% | at most 20 | 1.482 | us | ff_res_high, -40 C, 1.98 V | 0 | 1.482 | met, extracted core |
-| VOUT error from 1.2 V, 0.1 to 5 mA, load and line | at most 3 | 0.142 | % | ff_res_high, -40 C, 1.62 V | 0.048 | 0.142 | met, extracted core |
-| Dropout at 5 mA, VOUT 2% below its value at 1.8 V | at most 200 | 109.4 | mV | ss_cold, -40 C | 55.5 | 109.4 | met, extracted core |
-| Quiescent current, no load | at most 250 | 153.8 | uA | tt | 153.8 | 153.8 | met, extracted core |
-| Undershoot, 0.1 to 5 mA in 100 ns | at most 200 | 179.5 | mV | ff_res_high, 85 C, 1.62 V | 99.6 | 179.5 | met, extracted core |
-| Overshoot, 5 to 0.1 mA in 100 ns | at most 200 | 183.6 | mV | ff_res_high, 85 C, 1.62 V | 114.9 | 183.6 | met, extracted core |
-| Settling to 12 mV of final, either step | at most 2 | 1.370 | us | ff_res_high, 85 C, 1.62 V | 0.646 | 1.370 | met, extracted core |
-| Undershoot, stretch goal | at most 120 | 179.5 | mV | ff_res_high, 85 C, 1.62 V | 99.6 | 179.5 | missed (stretch, gates nothing) |
-| Loop phase margin, broken at the divider tap | at least 45 | 50.96 | deg | ss_cold, 5 mA, -40 C, 1.62 V | 50.96 | 78.70 | met, extracted core |
-| Lowest loop phase below crossover | at least -180 | -153.2 | deg | ss_cold, 0.1 mA, 85 C, 1.98 V | -153.2 | -101.3 | met, extracted core |
-| PSRR at 10 kHz, 5 mA | at least 40 | 43.37 | dB | ff_res_high, -40 C, 1.62 V | 43.37 | 66.18 | met, extracted core |
+| VOUT after power-up, 1 mA load, typical | 1.164 to 1.236 | 1.2 | V | tt | 1.2 | 1.2 | met, extracted core |
+| VOUT after power-up, 1 mA load | 1.164 to 1.236 | 1.202 | V | ff_res_high, 85 C, 1.98 V | 1.2 | 1.202 | met, extracted core |
+| Start-up, VIN at 1.62 V to VOUT within 3% | at most 20 | 12.2 | us | ff_res_high, -40 C, 1.62 V | 4.466 | 12.2 | met, extracted core |
+| VOUT error from 1.2 V, 0.1 to 5 mA, load and line | at most 3 | 0.2346 | % | ff_res_high, 85 C, 1.98 V | 0.04737 | 0.2346 | met, extracted core |
+| Dropout at 5 mA, VOUT 2% below its value at 1.8 V | at most 200 | 116.7 | mV | ss_res_low, -40 C | 55.38 | 116.7 | met, extracted core |
+| Quiescent current, no load | at most 250 | 155.2 | uA | tt | 155.2 | 155.2 | met, extracted core |
+| Undershoot, 0.1 to 5 mA in 100 ns | at most 200 | 180.2 | mV | ff_res_high, 85 C, 1.62 V | 95.72 | 180.2 | met, extracted core |
+| Overshoot, 5 to 0.1 mA in 100 ns | at most 200 | 184.8 | mV | ff_res_high, 85 C, 1.62 V | 108.8 | 184.8 | met, extracted core |
+| Settling to 12 mV of final, either step | at most 2 | 1.589 | us | ff_res_high, 85 C, 1.62 V | 0.5678 | 1.589 | met, extracted core |
+| Undershoot, stretch goal | at most 120 | 180.2 | mV | ff_res_high, 85 C, 1.62 V | 95.72 | 180.2 | missed (stretch, gates nothing) |
+| Loop phase margin, broken at the divider tap | at least 45 | 47.7 | deg | ss_res_low, 1 mA, -40 C, 1.98 V | 47.7 | 78.31 | met, extracted core |
+| Lowest loop phase below crossover | at least -180 | -154.4 | deg | ss_res_low, 0.1 mA, 85 C, 1.98 V | -154.4 | -101.7 | met, extracted core |
+| PSRR at 10 kHz, 5 mA | at least 40 | 42.23 | dB | ff_res_high, -40 C, 1.62 V | 42.23 | 67.86 | met, extracted core |
 | Share of samples meeting the 3% and 45 degree rows | at least 0.97 | 1 |  | ss_cold, mean of 100 samples | 1 | 1 | met, extracted core |
-| Model undershoot against the transistors | at most 20 | 9.42 | % | ff_hot | 1.50 | 9.42 | met, model against extracted core |
-| VOUT after a 10 ms supply ramp from the zero state, 1 mA load | 1.164 to 1.236 | 1.1995 | V | ss_cold | 1.1995 | 1.1999 | met, extracted core |
-| VOUT peak above its value before a dip to 1.25 V, 5 mA | at most 200 | 192.3 | mV | ss_cold, 85 C, 1.98 V | 45.2 | 192.3 | met, extracted core |
-| Settling after the supply is back from the dip | at most 2 | 1.467 | us | ff_res_high, -40 C, 1.62 V | 0.016 | 1.467 | met, extracted core |
-| Bias unit current after a 10 ms ramp from the zero state | 0.7 to 1.4 | 0.7172 | uA | ss_cold | 0.7172 | 1.3798 | met, schematic (ldo_bias alone) |
-| Model undershoot, 0.1 to 5 mA in 100 ns | at most 200 | 166.1 | mV | ff_res_high | 115.4 | 166.1 | met, model |
+| Model undershoot against the transistors | at most 20 | 9.031 | % | ff_hot | 0.2165 | 9.031 | met, model against extracted core |
+| Highest VOUT during power-up, supply ramp of 10 us, 1.2 kOhm load | at most 1.26 | 1.202 | V | ff_res_high, 85 C, 1.98 V | 1.2 | 1.202 | met, extracted core |
+| Highest VOUT during power-up, supply ramp of 1 us, 1.2 kOhm load | at most 1.26 | 1.239 | V | ff_hot, 85 C, 1.98 V | 1.2 | 1.239 | met, extracted core |
+| Start-up after a supply ramp of 1 us, VIN at 1.62 V to VOUT within 3% | at most 20 | 13.19 | us | ff_res_high, -40 C, 1.62 V | 6.156 | 13.19 | met, extracted core |
+| Final VOUT less the lowest VOUT after the 5 to 0.1 mA edge | at most 50 | 102.4 | mV | ff_res_high, 85 C, 1.62 V | 10.03 | 102.4 | missed, pending, extracted core |
+| VOUT after a 10 ms supply ramp from the zero-current state, 1 mA load | 1.164 to 1.236 | 1.202 | V | ff_res_high | 1.2 | 1.202 | met, extracted core |
+| Highest VOUT during a 10 ms supply ramp, 1 mA load | at most 1.26 | 1.202 | V | ff_res_high | 1.2 | 1.202 | met, extracted core |
+| VOUT peak above its value before a dip of the supply to 1.25 V, 5 mA | at most 200 | 253.4 | mV | ss_res_low, 85 C, 1.98 V | 47.6 | 253.4 | missed, pending, extracted core |
+| Settling to 12 mV of final after the supply is back | at most 2 | 1.497 | us | ff_res_high, -40 C, 1.62 V | 0.02412 | 1.497 | met, extracted core |
+| VOUT peak above its value before a dip of the supply to 1.0 V, 5 mA | at most 200 | 3.744 | mV | ff_res_high, 85 C, 1.98 V | -0.1233 | 3.744 | met, extracted core |
+| Settling to 12 mV of final after the supply is back from 1.0 V | at most 2 | 13.27 | us | ff_res_high, -40 C, 1.62 V | 5.641 | 13.27 | missed, pending, extracted core |
+| Bias unit current after a 10 ms supply ramp from the zero state | 0.7 to 1.4 | 0.7172 | uA | ss_cold | 0.7172 | 1.38 | met, schematic (ldo_bias alone) |
+| Model undershoot, 0.1 to 5 mA in 100 ns, with parameters from this corner's block simulations | at most 200 | 167.8 | mV | ff_res_high | 102.3 | 167.8 | met, model |
+| Model power-up peak against the transistors, 10 us supply ramp, 1.2 kOhm load | at most 20 | 0.01524 | % | tt | 0.01524 | 0.01524 | met, model against extracted core |
+| Model 10 to 90% rise time of VOUT at power-up against the transistors | at most 20 | 0.4259 | % | tt | 0.4259 | 0.4259 | met, model against extracted core |
+| Current ldo_core sinks from gate, 0.2 V below vin, with fb 50 mV under vref | at least 120 | 165.2 | uA | ss_cold | 165.2 | 318.6 | met, extracted (ldo_core alone) |
+| Ramp of vrs from 0 to vref after the bias starts, 10 to 90% time over 0.8 | 5 to 10 | 3.851 | us | ss_res_low, 85 C, 1.98 V | 3.851 | 10.11 | missed, pending, extracted (ldo_core alone) |
+| vrs less vref once the ramp is over, at 85 C | -200 to 200 | 0 | uV | tt, 85 C, 1.62 V | 0 | 0 | met, extracted (ldo_core alone) |
 
-The slow-ramp, brown-out, bias and model-undershoot rows are the project's own. The model row runs once at each corner's own supply and temperature, and the model's undershoot against the transistors' is 125.6 against 130.5 mV at tt, 115.4 against 117.2 mV at ss_cold, 123.1 against 135.9 mV at ff_hot and 166.1 against 179.5 mV at ff_res_high. The configuration of the drawn core alone (`signoff run signoff/ldo_core.toml`, same run) ends in SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match of 48 devices and 5 ports, an area of 21,390 um2, its stage 3 ceiling row met (at least 120 uA; 165.2 to 318.6 uA, least at ss_cold) and the planted layout fault caught by LVS. The whole run of signoff/ldo.toml ends in SIGNOFF PASS. Its planted faults are both caught: the dead start-up device by the slow-ramp row, and the ff2 tail written with 2 units for 12 by the model-undershoot row (201.9 to 295.3 mV in the model, at every corner).
+Every locked row is met. The power-up peak, release dip, brown-out at 1.0 V, soft-start ramp, bias and model rows are the project's own. Four of them miss and stand in `signoff/pending`, which CI prints, each with three or more recorded attempts in doc/notes:
 
-The power-up bench also prints the highest VOUT during the 10 us supply ramp, with no limit set: 1.410 to 1.507 V over all corners and sweep points (worst ss_cold, 85 C, 1.98 V; 1.477 V at tt), from the same run. VOUT follows the ramp until the loop takes hold.
+- The release dip (102.4 mV at ff_res_high, 85 C). Stage 3 turns off after the release, and ff3 alone must then sink the gate resistor's current. A stronger ff2 mends it but costs the margin and PSRR rows.
+- The brown-out peak at ss_res_low (201.0 to 253.4 mV). Every other corner is at most 198.0 mV.
+- The settling after a dip to 1.0 V (5.6 to 13.3 us). The bias cannot run at 1.0 V, so the undervoltage detector re-arms the soft-start and VOUT comes back along its ramp, with at most 3.7 mV of peak.
+- The soft-start ramp (3.85 to 10.1 us against 5 to 10 us). The bias unit alone spans 2:1 over corners and temperature.
 
-The bias row has little room at both ends (0.717 uA at ss_cold, 1.380 uA at ff_hot), because the bias unit now rises with temperature on purpose (see the note on the load-step spread). The brown-out peak at the slow, low-sheet crossing, which CI does not run, misses its row (247.6 mV, `make crossings`) and is listed in `signoff/pending`. Open items are listed in `signoff/pending`, which CI prints.
+The model's power-up agrees with the transistors at tt within 0.02% on the peak and 0.43% on the rise time of VOUT (same run). The configuration of the drawn core alone (`signoff run signoff/ldo_core.toml`, same run) passes DRC in Magic's full rules and the kit's KLayout deck, matches in LVS (81 devices and 6 ports), has an area of 34,421 um2, meets its stage 3 ceiling row and its vrs error row, and catches its planted layout fault; it ends in SIGNOFF OPEN only because the soft-start ramp row is pending. The planted circuit faults of signoff/ldo.toml are the dead start-up device (function_slow_ramp), the ff2 tail written with 2 units for 12 (model_undershoot), and the reference switch of the soft-start tied to vin (powerup_fast_peak).
 
 ## Use
 

@@ -4,6 +4,8 @@ gatefeed_ldo is a capacitor-less low-dropout regulator on SKY130 that supplies 1
 
 The error amplifier has three stages and no compensation capacitor. A PMOS-input first stage gives the DC gain, and two common-source stages follow it. The feed-forward transconductor ff2 injects into the second stage's output, and ff3, folded through current mirrors, drives the pass-device gate directly. ff3 sets the crossover and the main path takes over below it. The gate is loaded by a resistor and a replica of the pass device, whose drain a cascode gated by the reference holds near the pass device's own VSD. The pass device is a 640 um pfet_01v8 array, and the feedback divider is res_high_po with a MIM bypass. Every figure is untrimmed.
 
+A soft-start holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the reference in 4 to 10 us, so VOUT rises along a ramp at power-up whatever the supply's own slope. A floor and a ceiling on the first stage's output bound how far the main path winds in either direction. Below about 1.1 V of supply the bias can no longer run, and an undervoltage detector re-arms the soft-start. A dropout flag marks a brown-out below the regulation point.
+
 ## Block diagram and pins
 
 ```
@@ -29,7 +31,7 @@ The error amplifier has three stages and no compensation capacitor. A PMOS-input
 | vref | input | 0.6 V reference from outside the IP; it draws no DC current and loads the reference with about 0.13 pF |
 | vout | output | 1.2 V, 0.1 to 5 mA; the 300 pF capacitor is inside the IP |
 
-ldo_bias and ldo_erramp form ldo_core, which is drawn (21,390 um2, picture below). ldo_pass, ldo_divider and ldo_cout are schematics in this release, with estimated wire loads of 0.5 Ohm on the pass source, 0.1 Ohm on its drain, 1 Ohm and 2 pF between VOUT and the capacitor array, and 100 fF on the gate.
+ldo_bias, ldo_softstart and ldo_erramp form ldo_core, which is drawn (34,421 um2, picture below). ldo_core brings out the dropout flag on its port dropout, a VIN-level logic signal that is high once the n1 floor's clamp current has flowed for about 2 us (more than 40% of the stage 1 tail) and low again when it falls under a tenth of the tail. The top level ldo keeps it internal in this release; the retention mode's controller will use it. It does not see every low VOUT: in a hold at 1.25 V and 5 mA at ss_cold VOUT is 9.6% low while the starved stage 1 tail leaves the clamp under the threshold, and the flag stays low. ldo_pass, ldo_divider and ldo_cout are schematics in this release, with estimated wire loads of 0.5 Ohm on the pass source, 0.1 Ohm on its drain, 1 Ohm and 2 pF between VOUT and the capacitor array, and 100 fF on the gate.
 
 ## Operating range
 
@@ -44,66 +46,84 @@ VREF is 0.6 V. The benches drive VIN through 0.1 Ohm and VREF through 10 kOhm, a
 
 ## Electrical characteristics
 
-Min and max are the least and greatest values over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly) and ff_res_high (ff, 1.62 V, 85 C, high-sheet poly), with each row's own sweep of supply (1.62 and 1.98 V) and temperature (-40 and 85 C). They come from the whole sign-off run of both configurations (`.ci/run` on a fresh clone at commit c8b3e16). Typ is tt at 1.8 V and 27 C, from the typical runs of `make datasheet-table` at the same commit, and where a row holds several loads it is the worst of them. A row that the sign-off runs at tt alone takes its typical value from the sign-off run. The mismatch row has no typical value, because it runs at ss_cold only.
+Min and max are the least and greatest values over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly), ff_res_high (ff, 1.62 V, 85 C, high-sheet poly) and ss_res_low (ss, 1.62 V, -40 C, low-sheet poly), with each row's own sweep of supply (1.62 and 1.98 V) and temperature (-40 and 85 C). They come from the whole sign-off run of both configurations (`make signoff`) at commit f7e3b9f. Typ is tt at 1.8 V and 27 C, from the typical runs of `make datasheet-table` at the same commit, and where a row holds several loads it is the worst of them. A row that the sign-off runs at tt alone takes its typical value from the sign-off run. The mismatch row and the rows of ldo_core alone that sweep temperature have no typical value.
 
-"Extracted core" means ldo_core simulated as its extracted layout (capacitance only) with ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads. The stretch row is printed and gates nothing.
+"Extracted core" means ldo_core simulated as its extracted layout (capacitance only) with ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads. The stretch row is printed and gates nothing. Four rows of the project's own miss and are pending: the release dip, the brown-out peak at ss_res_low, the settling after a dip to 1.0 V and the soft-start ramp (see Brown-out and power-up below, and signoff/pending).
 
 | Row | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| VOUT after power-up, 1 mA load, typical | 1.1997 | 1.1997 | 1.1997 | V | 1.164 to 1.236 | extracted core |
-| VOUT after power-up, 1 mA load | 1.1995 | 1.1997 | 1.1999 | V | 1.164 to 1.236 | extracted core |
-| Start-up, VIN at 1.62 V to VOUT within 3% | 0 | 0.24806 | 1.4821 | us | at most 20 | extracted core |
-| VOUT error from 1.2 V, 0.1 to 5 mA, load and line | 0.048489 | 0.067541 | 0.142 | % | at most 3 | extracted core |
-| Dropout at 5 mA, VOUT 2% below its value at 1.8 V | 55.465 | 70.11 | 109.39 | mV | at most 200 | extracted core |
-| Quiescent current, no load | 153.78 | 153.78 | 153.78 | uA | at most 250 | extracted core |
-| Undershoot, 0.1 to 5 mA in 100 ns | 99.584 | 130.49 | 179.55 | mV | at most 200 | extracted core |
-| Overshoot, 5 to 0.1 mA in 100 ns | 114.86 | 141.24 | 183.6 | mV | at most 200 | extracted core |
-| Settling to 12 mV of final, either step | 0.64551 | 0.9156 | 1.3697 | us | at most 2 | extracted core |
-| Undershoot, stretch goal (stretch) | 99.584 | 130.49 | 179.55 | mV | at most 120 | extracted core |
-| Loop phase margin, broken at the divider tap | 50.962 | 59.93 | 78.699 | deg | at least 45 | extracted core |
-| Lowest loop phase below crossover | -153.23 | -146.3 | -101.3 | deg | at least -180 | extracted core |
-| PSRR at 10 kHz, 5 mA | 43.372 | 58.91 | 66.184 | dB | at least 40 | extracted core |
+| VOUT after power-up, 1 mA load, typical | 1.2003 | 1.2003 | 1.2003 | V | 1.164 to 1.236 | extracted core |
+| VOUT after power-up, 1 mA load | 1.1997 | 1.2003 | 1.2023 | V | 1.164 to 1.236 | extracted core |
+| Start-up, VIN at 1.62 V to VOUT within 3% | 4.4663 | 7.6317 | 12.201 | us | at most 20 | extracted core |
+| VOUT error from 1.2 V, 0.1 to 5 mA, load and line | 0.047368 | 0.053106 | 0.23462 | % | at most 3 | extracted core |
+| Dropout at 5 mA, VOUT 2% below its value at 1.8 V | 55.38 | 70.049 | 116.72 | mV | at most 200 | extracted core |
+| Quiescent current, no load | 155.17 | 155.17 | 155.17 | uA | at most 250 | extracted core |
+| Undershoot, 0.1 to 5 mA in 100 ns | 95.722 | 131.2 | 180.22 | mV | at most 200 | extracted core |
+| Overshoot, 5 to 0.1 mA in 100 ns | 108.78 | 142.28 | 184.77 | mV | at most 200 | extracted core |
+| Settling to 12 mV of final, either step | 0.56783 | 0.91723 | 1.589 | us | at most 2 | extracted core |
+| Undershoot, stretch goal (stretch) | 95.722 | 131.2 | 180.22 | mV | at most 120 | extracted core |
+| Loop phase margin, broken at the divider tap | 47.697 | 59.379 | 78.313 | deg | at least 45 | extracted core |
+| Lowest loop phase below crossover | -154.41 | -145.85 | -101.69 | deg | at least -180 | extracted core |
+| PSRR at 10 kHz, 5 mA | 42.225 | 56.337 | 67.86 | dB | at least 40 | extracted core |
 | Share of samples meeting the 3% and 45 degree rows | 1 | n/a | 1 |  | at least 0.97 | extracted core |
-| Model undershoot against the transistors | 1.5039 | 3.7572 | 9.4223 | % | at most 20 | model against extracted core |
-| VOUT after a 10 ms supply ramp from the zero-current state, 1 mA load | 1.1995 | 1.1997 | 1.1999 | V | 1.164 to 1.236 | extracted core |
-| VOUT peak above its value before a dip of the supply to 1.25 V, 5 mA | 45.209 | 150.85 | 192.29 | mV | at most 200 | extracted core |
-| Settling to 12 mV of final after the supply is back | 0.015905 | 0.17123 | 1.4669 | us | at most 2 | extracted core |
+| Model undershoot against the transistors | 0.21651 | 3.6147 | 9.0307 | % | at most 20 | model against extracted core |
+| Highest VOUT during power-up, supply ramp of 10 us, 1.2 kOhm load | 1.2 | 1.2006 | 1.2025 | V | at most 1.26 | extracted core |
+| Highest VOUT during power-up, supply ramp of 1 us, 1.2 kOhm load | 1.2 | 1.2006 | 1.2388 | V | at most 1.26 | extracted core |
+| Start-up after a supply ramp of 1 us, VIN at 1.62 V to VOUT within 3% | 6.1565 | 8.7434 | 13.189 | us | at most 20 | extracted core |
+| Final VOUT less the lowest VOUT after the 5 to 0.1 mA edge | 10.035 | 56.79 | 102.42 | mV | at most 50 | extracted core |
+| VOUT after a 10 ms supply ramp from the zero-current state, 1 mA load | 1.1997 | 1.2004 | 1.2019 | V | 1.164 to 1.236 | extracted core |
+| Highest VOUT during a 10 ms supply ramp, 1 mA load | 1.2003 | 1.2008 | 1.2019 | V | at most 1.26 | extracted core |
+| VOUT peak above its value before a dip of the supply to 1.25 V, 5 mA | 47.598 | 154.66 | 253.37 | mV | at most 200 | extracted core |
+| Settling to 12 mV of final after the supply is back | 0.024125 | 0.17431 | 1.4972 | us | at most 2 | extracted core |
+| VOUT peak above its value before a dip of the supply to 1.0 V, 5 mA | -0.12331 | 0.21192 | 3.7441 | mV | at most 200 | extracted core |
+| Settling to 12 mV of final after the supply is back from 1.0 V | 5.6413 | 8.4018 | 13.271 | us | at most 2 | extracted core |
 | Bias unit current after a 10 ms supply ramp from the zero state | 0.71719 | 1.0118 | 1.3798 | uA | 0.7 to 1.4 | schematic (ldo_bias alone) |
-| Model undershoot, 0.1 to 5 mA in 100 ns, with parameters from this corner's block simulations | 115.41 | 125.59 | 166.12 | mV | at most 200 | model, parameters from the extracted core |
-| Current ldo_core sinks from gate, 0.2 V below vin, with fb 50 mV under vref | 165.2 | 238.09 | 318.61 | uA | at least 120 | extracted (ldo_core alone) |
+| Model undershoot, 0.1 to 5 mA in 100 ns, with parameters from this corner's block simulations | 102.33 | 126.46 | 167.78 | mV | at most 200 | model, parameters from the extracted core |
+| Model power-up peak against the transistors, 10 us supply ramp, 1.2 kOhm load | 0.015235 | 0.015235 | 0.015235 | % | at most 20 | model against extracted core |
+| Model 10 to 90% rise time of VOUT at power-up against the transistors | 0.42589 | 0.42589 | 0.42589 | % | at most 20 | model against extracted core |
+| Current ldo_core sinks from gate, 0.2 V below vin, with fb 50 mV under vref | 165.22 | 238.12 | 318.63 | uA | at least 120 | extracted (ldo_core alone) |
+| Ramp of vrs from 0 to vref after the bias starts, 10 to 90% time over 0.8 | 3.8511 | n/a | 10.11 | us | 5 to 10 | extracted (ldo_core alone) |
+| vrs less vref once the ramp is over, at 85 C | 0 | n/a | 0 | uV | -200 to 200 | extracted (ldo_core alone) |
 
 The same runs give these figures, which have no limit:
 
 | Figure | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| VOUT peak during the 10 us supply ramp to VIN, 1 mA load | 1.410 | 1.477 | 1.507 | V | extracted core, powerup bench |
-| Transistor undershoot beside the model's, one per corner | 117.2 | 130.5 | 179.5 | mV | extracted core, model bench |
-| ldo_core area | | 21,390 | | um2 | layout |
+| Transistor undershoot beside the model's, one per corner | 102.6 | 131.2 | 180.2 | mV | extracted core, model bench |
+| ldo_core area | | 34,421 | | um2 | layout |
 
-The planted faults of the sign-off are caught in the same run. A dead start-up device fails the slow-ramp row (VOUT 30 nV at ss_cold). The ff2 tail written with 2 units for 12 takes the model's undershoot to 201.9 to 295.3 mV, over its 200 mV row at every corner. In signoff/ldo_core.toml, the vref-side half of the input pair wired to fb fails LVS.
+The planted faults of the sign-off are caught in the CI run that closes this release. A dead start-up device fails the slow-ramp row, the ff2 tail written with 2 units for 12 takes the model's undershoot over its 200 mV row, and the soft-start's reference switch tied to vin takes the 1 us power-up peak over 1.26 V. In signoff/ldo_core.toml, the vrs-side half of the input pair wired to fb fails LVS.
+
+## Brown-out and power-up
+
+At power-up VOUT stays near zero until the bias runs, rises once while the amplifier's currents come up (to 0.64 V on a 10 us supply ramp and 0.85 V on a 1 us ramp at tt), falls back, and then follows the soft-start ramp to 1.2 V, with a step of about 0.3 V where the hold on vrs lets go. The highest VOUT is 1.2025 V on a 10 us supply ramp and 1.2388 V on a 1 us ramp (ff_hot, 85 C, 1.98 V), and VOUT is within 3% 4.5 to 13.2 us after the supply passes 1.62 V.
+
+A dip of the supply to 1.25 V at 5 mA leaves the loop in dropout with VOUT near 1.18 V (tt). When the supply comes back in 1 us, VOUT peaks 47.6 to 198.0 mV over its value before the dip at every corner but ss_res_low, where it reaches 201.0 to 253.4 mV, and settles within 1.5 us. A dip to 1.0 V takes the supply below what the bias needs (its pfet_01v8 units want 1.15 to 1.26 V of VSG). The undervoltage detector, which trips at 1.04 to 1.2 V, discharges the soft-start, and VOUT comes back along a new ramp with at most 3.7 mV of overshoot, settled 5.6 to 13.3 us after the supply is back.
+
+After a 5 to 0.1 mA release VOUT overshoots and then dips under its final value once, by 10.0 to 102.4 mV (56.8 mV at tt), before settling within the settling row's 2 us. Stage 3 turns off during the overshoot, and until the main path brings it back ff3 alone carries the gate.
 
 ## Output accuracy
 
-There is no trim. The budget below adds the worst systematic terms of the accuracy bench at every corner and sweep point to three sigma of the 100-sample mismatch run at ss_cold (1.62 V, -40 C), with the two random terms taken together as a root sum of squares. The amplifier offset is fb minus vref in each sample, and the divider ratio is fb over VOUT, each referred to VOUT. It was made by `make error-budget` at commit c8b3e16, on the extracted core.
+There is no trim. The budget below adds the worst systematic terms of the accuracy bench at every corner and sweep point to three sigma of the 100-sample mismatch run at ss_cold (1.62 V, -40 C), with the two random terms taken together as a root sum of squares. The amplifier offset is fb minus vref in each sample, and the divider ratio is fb over VOUT, each referred to VOUT. It was made by `make error-budget` at commit f7e3b9f, on the extracted core.
 
 | Term | mV | % of 1.2 V |
 |---|---|---|
-| Systematic offset (tt, 1 mA, centre of supply and temperature) | 0.37 | 0.031 |
-| Process, corner centres about typical (1 mA) | 0.12 | 0.010 |
-| Load regulation, 0.1 to 5 mA (worst point) | 1.51 | 0.126 |
-| Line regulation, 1.62 to 1.98 V (worst point) | 0.77 | 0.064 |
-| Temperature, -40 to 85 C (worst point) | 0.71 | 0.059 |
-| Amplifier offset, 3 sigma (mismatch samples) | 14.36 | 1.197 |
-| Divider ratio mismatch, 3 sigma (mismatch samples) | 5.77 | 0.481 |
-| Random terms together (root sum of squares) | 15.48 | 1.290 |
-| Sum, random terms taken together | 18.96 | 1.580 |
+| Systematic offset (tt, 1 mA, centre of supply and temperature) | 0.33 | 0.027 |
+| Process, corner centres about typical (1 mA) | 1.36 | 0.113 |
+| Load regulation, 0.1 to 5 mA (worst point) | 2.95 | 0.246 |
+| Line regulation, 1.62 to 1.98 V (worst point) | 1.09 | 0.091 |
+| Temperature, -40 to 85 C (worst point) | 1.44 | 0.120 |
+| Amplifier offset, 3 sigma (mismatch samples) | 15.23 | 1.269 |
+| Divider ratio mismatch, 3 sigma (mismatch samples) | 6.44 | 0.537 |
+| Random terms together (root sum of squares) | 16.54 | 1.378 |
+| Sum, random terms taken together | 23.70 | 1.975 |
 | Limit | 36.0 | 3.0 |
 
-The sum is 1.58% against the 3% of the specification, and the mismatch dominates it. The worst VOUT error without mismatch is 1.70 mV (0.142%) over the 16 corner and sweep points, and the worst of the 100 mismatch samples is 16.15 mV (1.346%). Load regulation is the largest systematic term (1.51 mV from 0.1 to 5 mA).
+The sum is 1.98% against the 3% of the specification, and the mismatch dominates it. The worst VOUT error without mismatch is 2.82 mV (0.235%) over the 20 corner and sweep points, and the worst of the 100 mismatch samples is 14.34 mV (1.195%). Load regulation is the largest systematic term (2.95 mV from 0.1 to 5 mA). The process term has grown from 0.12 mV since ss_res_low became a corner, and the n1 ceiling's leak at 85 C adds up to about 2 mV at the fast corners (see the note on the ceiling's leak).
 
 ## Curves
 
-Each plot was made by `make plots` at commit c8b3e16 from fresh runs of tools/plots.toml, with ldo_core as its extracted layout. doc/plots/captions.md names each run.
+Each plot was made by `make plots` at commit f7e3b9f from fresh runs of tools/plots.toml, with ldo_core as its extracted layout. doc/plots/captions.md names each run.
 
 ![Load step at tt, ss_cold and ff_hot](plots/loadstep.png)
 
@@ -123,11 +143,11 @@ VOUT against VIN at 5 mA, tt and ss_cold (`signoff sim tools/plots.toml plot_dro
 
 ![Brown-out](plots/brownout.png)
 
-VIN dips from 1.8 to 1.25 V for 10 us at 5 mA, tt (`signoff sim tools/plots.toml plot_brownout`).
+VIN dips from 1.8 to 1.25 V for 10 us and then to 1.0 V for 10 us at 5 mA, tt; the second dip re-arms the soft-start (`signoff sim tools/plots.toml plot_brownout`).
 
 ![Power-up](plots/powerup.png)
 
-VIN ramps from 0 to 1.8 V in 10 us at 1 mA, tt (`signoff sim tools/plots.toml plot_powerup`).
+VIN ramps from 0 to 1.8 V in 1 us and in 10 us with a 1.2 kOhm load, tt (`signoff sim tools/plots.toml plot_powerup` and `plot_powerup_fast`).
 
 ![Model and transistors](plots/model.png)
 
@@ -176,12 +196,11 @@ The model leaves out reverse conduction of the pass device (VOUT above VIN), the
 
 | Corner | Model undershoot (mV) | Transistor undershoot (mV) | Difference (%) |
 |---|---|---|---|
-| tt | 125.6 | 130.5 | 3.76 |
-| ss_cold | 115.4 | 117.2 | 1.50 |
-| ff_hot | 123.1 | 135.9 | 9.42 |
-| ff_res_high | 166.1 | 179.5 | 7.48 |
-
-The table above is from the model bench in the sign-off run at commit c8b3e16, each corner at its own supply and temperature. The specification allows 20%.
+| tt | 126.5 | 131.2 | 3.61 |
+| ss_cold | 116.3 | 117.9 | 1.39 |
+| ff_hot | 124.2 | 136.5 | 9.03 |
+| ff_res_high | 167.8 | 180.2 | 6.91 |
+| ss_res_low | 102.3 | 102.6 | 0.22 |
 
 | Corner | Model peak (V) | Transistor peak (V) | Model rise (us) | Transistor rise (us) | Rise difference (%) |
 |---|---|---|---|---|---|
@@ -191,10 +210,10 @@ The table above is from the model bench in the sign-off run at commit c8b3e16, e
 | ff_res_high | 1.2021 | 1.2021 | 4.410 | 7.669 | 42.5 |
 | ss_res_low | 1.1998 | 1.2019 | 5.633 | 5.382 | 4.65 |
 
-The power-up figures at tt are from `make model-params` (the model bench at tt with ldo_core extracted and LVS-matched) on the working tree after commit e26c8ca, which also wrote model/ldo_params_tt.txt. The same run gave 126.5 mV of undershoot on the model against 131.2 mV on the transistors (3.61%). The other corners are from `signoff sim signoff/ldo.toml model --corner ss_cold,ff_hot,ff_res_high,ss_res_low -j 2` on the same tree. The rows model_powerup_peak and model_ramp allow 20% at tt only. At the fast corners the transistors' bump when the bias starts does not fall back under 10% of VOUT before the ramp, so their rise time counts from the bump (see the note on the model's power-up bump).
+Both tables are from the model bench in the sign-off run at commit f7e3b9f, each corner at its own supply and temperature. The specification allows 20% on the undershoot at every corner. The rows model_powerup_peak and model_ramp allow 20% at tt only. At the fast corners the transistors' bump when the bias starts does not fall back under 10% of VOUT before the ramp, so their rise time counts from the bump (see the note on the model's power-up bump).
 
 ## Layout
 
 ![ldo_core layout](ldo_core_layout.png)
 
-ldo_core is drawn in Magic from the kit's device generators by layout/ldo_core.tcl (`make layout`). It is 21,390 um2, clean in Magic's full DRC rules and in the kit's KLayout deck, and LVS-matched (48 devices, 5 ports) in the sign-off run at commit c8b3e16. The stage 1 input pair and its load are common-centroid (ABBA with dummies), and the ff3 pair and its mirrors are interdigitated. The pass array, divider and capacitor are not drawn in this release.
+ldo_core is drawn in Magic from the kit's device generators by layout/ldo_core.tcl (`make layout`). It is 34,421 um2, clean in Magic's full DRC rules and in the kit's KLayout deck, and LVS-matched (81 devices, 6 ports) in the sign-off run at commit f7e3b9f. The soft-start's 6 pF ramp capacitor and the timer capacitor are nfet gate capacitance in rows of their own, and the two lvt pfets of the n1 ceiling sit in wells of their own, tied to their sources. The stage 1 input pair and its load are common-centroid (ABBA with dummies), and the ff3 pair and its mirrors are interdigitated. The pass array, divider and capacitor are not drawn in this release.
