@@ -27,7 +27,6 @@ PASS_VSD_STEP = 50e-3
 CAP_FREQUENCY = 1e6
 LAG_BAND = (1e6, 300e6)  # feed-forward pairs
 STAGE1_LAG_BAND = (1e5, 10e6)  # above it the input devices' drain-gate charge takes over
-SUPPLY_RAMP = 10e-6  # 0 to vdd, as in the power-up bench
 SOFT_START_STOP = 40e-6
 SOFT_START_STEP = 10e-9
 RELEASE_LEVEL = 0.05  # ramp node off ground, V
@@ -369,7 +368,7 @@ def soft_start(corner):
     """The core alone on the power-up bench's supply ramp, then on a slow fall of the supply."""
     ramp = corner.inner("x1", "r", "xsoft")
     corner.run("model_soft_start", soft_start_deck(
-        f"0 0 {SUPPLY_RAMP} {{vdd}}",
+        f"0 0 {measure.RAMP_TIME} {{vdd}}",
         f"tran {SOFT_START_STEP} {SOFT_START_STOP}\nlet vrs = v(x1.vrs)\nlet ramp = v({ramp})\n"
         "wrdata soft_start.txt v(vin) vrs ramp"))
     table = corner.table("soft_start.txt")
@@ -377,7 +376,7 @@ def soft_start(corner):
 
     fall_end = SOFT_START_STOP + (corner.vdd - UNDERVOLTAGE_FLOOR) / UNDERVOLTAGE_SLOPE
     corner.run("model_undervoltage", soft_start_deck(
-        f"0 0 {SUPPLY_RAMP} {{vdd}} {SOFT_START_STOP} {{vdd}} {fall_end:.6g} {UNDERVOLTAGE_FLOOR}",
+        f"0 0 {measure.RAMP_TIME} {{vdd}} {SOFT_START_STOP} {{vdd}} {fall_end:.6g} {UNDERVOLTAGE_FLOOR}",
         f"tran {UNDERVOLTAGE_STEP} {fall_end:.6g}\nlet vrs = v(x1.vrs)\nwrdata undervoltage.txt v(vin) vrs"))
     table = corner.table("undervoltage.txt")
     figures["undervoltage_vin"] = undervoltage(table["time"], table["v(vin)"], table["vrs"], SOFT_START_STOP)
@@ -618,9 +617,9 @@ def powerup(time, supply, vout, vdd):
     the supply is the power-up bench's ramp."""
     try:
         measure.rising("power-up", time)
-        for instant, level in ((SUPPLY_RAMP / 2, vdd / 2), (time[-1], vdd)):
+        for instant, level in ((measure.RAMP_TIME / 2, vdd / 2), (time[-1], vdd)):
             if abs(measure.value_at(time, supply, instant) - level) > 1e-3:
-                raise CharacteriseError(f"the supply is not the 0 to {vdd} V ramp in {SUPPLY_RAMP * 1e6:.3g} us")
+                raise CharacteriseError(f"the supply is not the 0 to {vdd} V ramp in {measure.RAMP_TIME * 1e6:.3g} us")
         final = measure.final_value(time, vout, time[-1])
         return measure.highest(time, vout, time[0], time[-1]), rise_time(time, vout, final)
     except measure.MeasureError as error:
