@@ -1,6 +1,7 @@
 # gatefeed_ldo
 PYTHON ?= python3
 SIGNOFF ?= signoff
+TEST_JOBS ?= 8
 MAGIC ?= magic
 
 .PHONY: all test headroom ff3-sweep crossings demo layout picture plots model-params error-budget datasheet-table signoff clean
@@ -10,7 +11,7 @@ all: gmid layout
 include tools/gmid.mk
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
 # RUNS NAMED BY THE DESIGN REVIEW
 headroom:
@@ -35,14 +36,22 @@ crossings: layout
 	exit $$status
 
 # LAYOUT
-# Magic exits 0 even when the script stops on an error, so the GDS is removed first and
-# must be there afterwards.
-layout: build/layout/ldo_core.gds
+# Magic exits 0 even when a script stops on an error, so each GDS is removed first and must be
+# there afterwards. The top cell reads the leaves' GDS and writes the macro's LEF beside its own.
+LEAVES := ldo_core ldo_pass ldo_divider ldo_cout
+MAGIC_RUN = $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/ldo_core.gds: layout/ldo_core.tcl
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/ldo.gds
+
+build/layout/%.gds: layout/%.tcl
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ldo_core.tcl < /dev/null
+	$(MAGIC_RUN) $< < /dev/null
 	test -f $@
+
+build/layout/ldo.gds: layout/ldo.tcl $(LEAVES:%=build/layout/%.gds)
+	rm -f $@ build/layout/ldo.lef
+	$(MAGIC_RUN) layout/ldo.tcl < /dev/null
+	test -f $@ && test -f build/layout/ldo.lef
 
 # README PICTURE OF THE DRAWN CORE (committed, made by tools/layout_png.py)
 PYTHON_EXE ?= python3
@@ -92,9 +101,10 @@ datasheet-table: layout
 demo:
 	$(SIGNOFF) sim signoff/ldo.toml powerup loadstep --corner tt
 
+CONFIGS := ldo_core ldo_pass ldo_divider ldo_cout ldo_macro ldo
+
 signoff: layout
-	$(SIGNOFF) run signoff/ldo_core.toml
-	$(SIGNOFF) run signoff/ldo.toml
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec

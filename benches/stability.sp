@@ -1,5 +1,6 @@
 * stability
 .include ../cells/ldo.spice
+.include ../cells/ldo_open.spice
 .include ../cells/ldo_core.spice
 
 * SUPPLY AND REFERENCE

@@ -115,9 +115,9 @@ set wr_vecnames
 
 def operating_point(corner):
     """The whole regulator at its light load, as the load-step bench starts."""
-    core = "x1.xloop.xcore"
+    core = "x1.xcore"
     nets = {"n1": corner.inner(core, "n1"), "n2": corner.inner(core, "n2"),
-            "gate": "x1.xloop.gate", "fb": "x1.fb", "vout": "vout"}
+            "gate": "x1.gate", "fb": "x1.fb", "vout": "vout"}
     lines = [f"let {name}_op = v({net})\necho \"{name}_op = $&{name}_op\"" for name, net in nets.items()]
     text = corner.run("model_op", f"""
 .include {ROOT}/cells/ldo.spice
@@ -256,28 +256,10 @@ echo "cout = $&cout"''')}""")
     return corner.echoed(text, "cout")
 
 
-WIRES = {"r_source": "Rsource", "r_drain": "Rpass", "r_cap": "Rcap", "c_wire": "Ccap", "c_gate_wire": "Cgate"}
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def spice_number(word):
-    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumk])?", word.lower())
-    if not match:
-        raise CharacteriseError(f"{word} is not a number")
-    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
-
-
-def wire_estimates(path=os.path.join(ROOT, "cells", "ldo.spice")):
-    """The top level's estimated wire loads, which the model carries as they are."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle]
-    values = {}
-    for key, element in WIRES.items():
-        found = [words[3] for words in lines if len(words) == 4 and words[0] == element]
-        if len(found) != 1:
-            raise CharacteriseError(f"{path} holds {len(found)} elements named {element}")
-        values[key] = spice_number(found[0])
-    return values
+# WIRING BETWEEN THE BLOCKS
+# Every block is drawn and its extraction carries its own wiring, so the leaves meet with none
+# between them here. A chip's top-level simulation can set its own.
+WIRING = {"r_source": 0.0, "r_drain": 0.0, "r_cap": 0.0, "c_wire": 0.0, "c_gate_wire": 0.0}
 
 
 # SOFT-START
@@ -518,7 +500,7 @@ def parameters(corner):
         "n1_op": op["n1"], "n2_op": op["n2"], "gate_op": op["gate"], "fb_op": op["fb"], "vout_op": op["vout"],
     }
     scalars.update(divider(corner))
-    scalars.update(wire_estimates())
+    scalars.update(WIRING)
     scalars.update(soft_start(corner))
     tables = {"n1_load": n1_load, "stage2": stage2, "n2_load": n2_load, "pull_up": pull_up,
               "pass_cg": curve(gates, pass_cg)}

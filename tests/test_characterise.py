@@ -72,31 +72,6 @@ def test_capacitance_known():
     assert characterise.capacitance(frequency, current) == pytest.approx(1.5e-12, rel=1e-6)
 
 
-# SPICE TEXT
-
-@pytest.mark.parametrize("word, value", [("2p", 2e-12), ("100f", 100e-15), ("0.5", 0.5), ("1meg", 1e6),
-                                         ("10k", 1e4), ("3U", 3e-6)])
-def test_spice_numbers(word, value):
-    assert characterise.spice_number(word) == pytest.approx(value)
-
-
-def test_garbled_spice_number_fails():
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.spice_number("two")
-
-
-def test_wire_estimates_of_the_top_level():
-    wires = characterise.wire_estimates()
-    assert wires == {"r_source": 0.5, "r_drain": 0.1, "r_cap": 1.0, "c_wire": 2e-12, "c_gate_wire": 100e-15}
-
-
-def test_missing_wire_fails(tmp_path):
-    netlist = tmp_path / "top.spice"
-    netlist.write_text("Rsource vin vins 0.5\nRpass voutp vout 0.1\nRcap vout voutc 1\nCcap voutc vss 2p\n")
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.wire_estimates(str(netlist))
-
-
 # SWEEPS AND SETTINGS
 
 @pytest.mark.parametrize("stop, step, last", [(1.98, 0.05, 1.95), (1.62, 0.2, 1.6), (1.8, 0.01, 1.8)])

@@ -47,7 +47,7 @@ NODE_ALIASES = {"vrs": "vref"}
 # res_high_po_0p35 as drawn: its heads add about 0.96 um of body to the drawn length (l = 10 and
 # l = 20 at tt give 10.91 and 20.86 kOhm)
 RESISTOR_HEAD = 0.96
-DIVIDER_UNIT = 15.6e3  # res_high_po w 0.69 l 32 at tt, 124.8 kOhm for the eight
+DIVIDER_UNIT = 3.116e3  # res_high_po w 0.69 l 5.5 at tt, 124.6 kOhm for the forty
 
 # Lengths beyond the gmid tables, swept here into tables of their own
 LONG_LENGTHS = {"nfet_01v8": [4.0, 5.0, 8.0, 10.0], "pfet_01v8": [4.0, 6.0, 8.0],
@@ -244,8 +244,8 @@ class Cells:
     def _read_divider(self):
         resistors = [device for device in self.divider.values() if device["model"].startswith("res_high_po")]
         shapes = {(device["w"], device["l"]) for device in resistors}
-        if shapes != {(0.69, 32.0)} or len(resistors) % 2:
-            raise CellError(f"divider units {sorted(shapes)} are not the typed-in w 0.69 l 32")
+        if shapes != {(0.69, 5.5)} or len(resistors) % 2:
+            raise CellError(f"divider units {sorted(shapes)} are not the typed-in w 0.69 l 5.5")
         self.divider_leg = len(resistors) // 2 * DIVIDER_UNIT
         caps = [device for device in self.divider.values() if device["model"] == "cap_mim_m3_1"]
         if len(caps) != 1 or caps[0]["w"] != caps[0]["l"]:

@@ -41,7 +41,7 @@ def deck(corner, load, devices, vdd=None, temp=None):
               f"Iload vout 0 {load}", ".control", "set num_threads=1", "op"]
     lines.append('echo "vout = $&v(vout)"')
     for name, model in devices:
-        base = f"@m.x1.xloop.xcore.xamp.{name}.m{model}"
+        base = f"@m.x1.xcore.xamp.{name}.m{model}"
         for quantity in ("id", "vds", "vdsat"):
             lines.append(f'echo "{name} {quantity} = $&{base}[{quantity}]"')
     lines += [".endc", ".end"]
