@@ -16,7 +16,7 @@ Iload vout 0 5m
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
-dc Vsup 1.8 1.2 -2m
+dc Vsup 1.8 1.2 -5m
 wrdata dropout.txt v(vin) v(vout)
 .endc
 .end

@@ -198,3 +198,46 @@ The regulator with ldo_core drawn was reviewed again by reading its netlists, la
      - minor
      - Agreed; three sources were tried and the best spans 3.8 to 10.2 us (``doc/notes/soft-start-ramp-spread.md``). The start-up rows are met.
      - row softstart_ramp on ldo_core, pending.
+
+
+Drawn macro
+-----------
+
+The plan for the drawn macro was checked against the retention mode that follows it (row 35). Before any leaf was drawn, its floorplan (placement, straps, pins, ties and the electromigration rule) was handed to one reviewer who had only the specification, the plan and the cells, and who hunted faults that a layout adds. The reviewer's figures are tt runs of the schematic at 1.62 V and 85 C with wire elements added by hand, and hand calculations (rows 36 to 39).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 35
+     - The eight-unit divider has no 1.0 V tap. VOUT = 0.6 x 8 / k gives only 1.2 V and 0.96 V, and an exit from retention would be one 240 mV step.
+     - fatal
+     - ldo_divider is 40 equal units of w 0.69, l 5.5 (3.12 kOhm, 124.6 kOhm in all at tt, as before). The taps 20 to 24 units above vss give 1.200, 1.143, 1.091, 1.043 and 1.000 V. They are drawn and labelled; only tap 20 is fb.
+     - ``divider_ratio`` on the extracted divider (taps 21 to 24 printed); accuracy and mismatch rows on the extracted leaves; planted fault ``tests/faults/divider_tap.patch`` (fb at 19 units above vss).
+   * - 36
+     - The macro's only extracted row, the undershoot, is taken from VOUT before the edge, so it cannot see a static error. With fb one unit high VOUT sat at 1.1436 V (4.7% low) while the undershoot read 135.1 mV.
+     - serious
+     - The macro's configuration also holds the accuracy, overshoot and settling rows at every corner and sweep. The tap fault is planted on the divider, whose ratio row and LVS both fail with it.
+     - rows accuracy, overshoot and settling of ``signoff/ldo_macro.toml``; fault divider_tap in ``signoff/ldo_divider.toml``.
+   * - 37
+     - A 30 x 30 um pass array tapped only along its edges leaves the middle rows about 15 um from an n-tap, at the limit of LU.3, which only Magic's full style checks.
+     - serious
+     - An n-tap column stands on both sides of every row of 32 fingers, so no p+ finger is more than 3.7 um from a tap.
+     - DRC of ldo_pass and of the macro in Magic's full rules and the kit's KLayout deck.
+   * - 38
+     - A vout join along the capacitor array's edge in the gap left by the floorplan cannot meet 0.5 Ohm (a 3 um metal4 strip 365 um long is 5.7 Ohm).
+     - minor
+     - The top plates are joined on a mesh over the array: each column one metal4 strip, each row one metal5 stripe, via4 fields at the crossings, into a 12 um metal4 and metal5 bar. The bottom plates are one metal3 sheet into a 12 um vss bar. By hand 0.09 Ohm from the farthest plate for each.
+     - ``cout_esr`` on ldo_cout extracted with wire resistance.
+   * - 39
+     - The floorplan gave the divider unit as 3.05 kOhm, which the netlist's l = 5.5 um does not give (3.116 kOhm in the kit's model).
+     - minor
+     - The units are drawn at l = 5.5 um, and the plan's figure is 3.12 kOhm.
+     - LVS of ldo_divider.
+
+Checked without a fault: the strap widths and cut counts against the kit's electromigration figures; the drop along the pass device's drain strap, which lies inside the loop because the divider senses vout at the pin (the old wire estimates moved the undershoot by 2 mV); 1 Ohm of vss shared between the capacitor's return and the core (0.17 mV at DC); 10 fF from gate to fb (undershoot 143.4 mV against 144.3 mV); the gate strap's RC (a pole above 800 MHz); the 40-unit divider's mismatch by hand (7.7 mV at 3 sigma at VOUT, against 6.0 mV for the eight long units); and the pass device's heat (about 0.08 K 50 um away). The reviewer did not run the phase margin or PSRR with parasitics, nor any corner but tt.

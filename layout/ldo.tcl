@@ -46,14 +46,16 @@ foreach net {vin vss vref fb gate} {
 }
 lassign $frame(ldo_pass) p1 p2 p3 p4
 set bar(pass,gate) [found ldo_pass m2 $p1 $p2 [expr {$p1 + 0.5}] $p4]
-set bar(pass,vin) [found ldo_pass m3 $p1 [expr {$p4 - 0.5}] $p3 $p4]
+set bar(pass,vin) [found ldo_pass m3 $p1 [expr {$p4 - 2.9}] $p3 $p4]
 lassign $frame(ldo_divider) d1 d2 d3 d4
 # the fb bar only, between the vss and vout bars that run along the bottom and top edges
 set bar(divider,fb) [found ldo_divider m2 $d1 [expr {$d2 + 1.0}] [expr {$d1 + 0.5}] [expr {$d4 - 1.0}]]
 set bar(divider,vss) [found ldo_divider m2 $d1 $d2 $d3 [expr {$d2 + 0.3}]]
 set bar(divider,vout) [found ldo_divider m2 $d1 [expr {$d4 - 0.3}] $d3 $d4]
 lassign $frame(ldo_cout) c1 c2 c3 c4
-set bar(cout,vout) [found ldo_cout m4 $c1 $c2 [expr {$c1 + 0.5}] $c4]
+# the vout bar's width where it runs alone, beside the vss bar under the first row of plates
+set bar(cout,vout) [found ldo_cout m4 $c1 $c2 [expr {$c1 + 50.0}] [expr {$c2 + 10.0}]]
+lset bar(cout,vout) 1 $c2; lset bar(cout,vout) 3 $c4
 
 # FLOORPLAN (um)
 # The capacitor array takes the right, with its vss bar on the macro's bottom edge. ldo_core sits
