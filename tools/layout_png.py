@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/ldo_core_layout.png, the README's picture of the drawn core, from build/layout/ldo_core.gds."""
+"""Writes doc/ldo_layout.png, the README's picture of the drawn macro, from build/layout/ldo.gds."""
 
 import os
 import sys
@@ -11,8 +11,8 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A
 
 
 def main():
-    gds = os.path.join(ROOT, "build/layout/ldo_core.gds")
-    out = os.path.join(ROOT, "doc/ldo_core_layout.png")
+    gds = os.path.join(ROOT, "build/layout/ldo.gds")
+    out = os.path.join(ROOT, "doc/ldo_layout.png")
     if not os.path.isfile(gds):
         sys.exit(f"layout_png: {gds} is missing; run make layout first")
     view = lay.LayoutView()
@@ -21,7 +21,7 @@ def main():
         view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, 700, 900)
+    view.save_image(out, 1100, 600)
     print(f"wrote {out}")
 
 

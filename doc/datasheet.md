@@ -24,14 +24,18 @@ A soft-start holds the amplifier's reference (vrs) at zero until the bias runs, 
     └─────────────────────────────────────────────── fb           VSS
 ```
 
-| Pin | Direction | Description |
-|---|---|---|
-| vin | supply | 1.62 to 1.98 V; feeds the pass device through its source line and the core directly |
-| vss | ground | |
-| vref | input | 0.6 V reference from outside the IP; it draws no DC current and loads the reference with about 0.13 pF |
-| vout | output | 1.2 V, 0.1 to 5 mA; the 300 pF capacitor is inside the IP |
+The IP is one macro, ldo, of 674.15 x 359 um (0.242 mm2), with its LEF (build/layout/ldo.lef, written by Magic). Every pin lies on the macro's edge, and all other metal of every layer from li1 to metal5 is an obstruction.
 
-ldo_bias, ldo_softstart and ldo_erramp form ldo_core, which is drawn (34,421 um2, picture below). ldo_core brings out the dropout flag on its port dropout, a VIN-level logic signal that is high once the n1 floor's clamp current has flowed for about 2 us (more than 40% of the stage 1 tail) and low again when it falls under a tenth of the tail. The top level ldo keeps it internal in this release; the retention mode's controller will use it. It does not see every low VOUT: in a hold at 1.25 V and 5 mA at ss_cold VOUT is 9.6% low while the starved stage 1 tail leaves the clamp under the threshold, and the flag stays low. ldo_pass, ldo_divider and ldo_cout are schematics in this release, with estimated wire loads of 0.5 Ohm on the pass source, 0.1 Ohm on its drain, 1 Ohm and 2 pF between VOUT and the capacitor array, and 100 fF on the gate.
+| Pin | Direction | LEF layer | Where (um, from the lower left) | Description |
+|---|---|---|---|---|
+| vin | supply | met3 | x 133.2 to 165.5, y 356 to 359 (top edge) | 1.62 to 1.98 V; the pass device's source bar, which also feeds the core |
+| vss | ground | met3 | x 144.6 to 674.2, y 0 to 12 (bottom edge) | the capacitor array's bottom-plate bar and the core's ground |
+| vref | input | met2 | x 19.8 to 20.2, y 0 to 6.2 (bottom edge) | 0.6 V reference from outside the IP; it draws no DC current and loads the reference with about 0.13 pF |
+| vout | output | met4 | x 165.5 to 177.5, y 347 to 359 (top edge) | 1.2 V, 0.1 to 5 mA; the 300 pF capacitor is inside the IP, and the divider senses vout here |
+
+vin and vout each carry 5 mA and should be strapped over the whole bar. By the kit's electromigration figures at 90 C (6.8 mA/um on metal3 and metal4) a 1 um strap would do, and the straps inside the macro are 3 um or more.
+
+ldo_bias, ldo_softstart and ldo_erramp form ldo_core. ldo_core brings out the dropout flag on its port dropout, a VIN-level logic signal that is high once the n1 floor's clamp current has flowed for about 2 us (more than 40% of the stage 1 tail) and low again when it falls under a tenth of the tail. The macro keeps it internal in this release; the retention mode's controller will use it. It does not see every low VOUT: in a hold at 1.25 V and 5 mA at ss_cold VOUT is 9.6% low while the starved stage 1 tail leaves the clamp under the threshold, and the flag stays low. Every block is drawn (see Layout).
 
 ## Operating range
 
@@ -46,53 +50,16 @@ VREF is 0.6 V. The benches drive VIN through 0.1 Ohm and VREF through 10 kOhm, a
 
 ## Electrical characteristics
 
-Min and max are the least and greatest values over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly), ff_res_high (ff, 1.62 V, 85 C, high-sheet poly) and ss_res_low (ss, 1.62 V, -40 C, low-sheet poly), with each row's own sweep of supply (1.62 and 1.98 V) and temperature (-40 and 85 C). They come from the whole sign-off run of both configurations (`make signoff`) at commit f7e3b9f. Typ is tt at 1.8 V and 27 C, from the typical runs of `make datasheet-table` at the same commit, and where a row holds several loads it is the worst of them. A row that the sign-off runs at tt alone takes its typical value from the sign-off run. The mismatch row and the rows of ldo_core alone that sweep temperature have no typical value.
+Min and max are the least and greatest values over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly), ff_res_high (ff, 1.62 V, 85 C, high-sheet poly) and ss_res_low (ss, 1.62 V, -40 C, low-sheet poly), with each row's own sweep of supply (1.62 and 1.98 V) and temperature (-40 and 85 C). They come from the whole sign-off run of both configurations (`make signoff`) at commit f7e3b9f, before the pass array, divider and capacitor were drawn, and the table has not been run again since. In it, "extracted core" means ldo_core as its extracted layout with ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads of 0.5 Ohm on the pass source, 0.1 Ohm on its drain, 1 Ohm and 2 pF to the capacitor array and 100 fF on the gate. The same rows on the drawn leaves and on the macro are in the README, from the whole CI run on a fresh clone of commit e9b552c. Typ is tt at 1.8 V and 27 C, from the typical runs of `make datasheet-table` at the same commit, and where a row holds several loads it is the worst of them. A row that the sign-off runs at tt alone takes its typical value from the sign-off run. The mismatch row and the rows of ldo_core alone that sweep temperature have no typical value.
 
-"Extracted core" means ldo_core simulated as its extracted layout (capacitance only) with ldo_pass, ldo_divider and ldo_cout as schematics with estimated wire loads. The stretch row is printed and gates nothing. Four rows of the project's own miss and are pending: the release dip, the brown-out peak at ss_res_low, the settling after a dip to 1.0 V and the soft-start ramp (see Brown-out and power-up below, and signoff/pending).
-
-| Row | Min | Typ | Max | Unit | Limit | Source |
-|---|---|---|---|---|---|---|
-| VOUT after power-up, 1 mA load, typical | 1.2003 | 1.2003 | 1.2003 | V | 1.164 to 1.236 | extracted core |
-| VOUT after power-up, 1 mA load | 1.1997 | 1.2003 | 1.2023 | V | 1.164 to 1.236 | extracted core |
-| Start-up, VIN at 1.62 V to VOUT within 3% | 4.4663 | 7.6317 | 12.201 | us | at most 20 | extracted core |
-| VOUT error from 1.2 V, 0.1 to 5 mA, load and line | 0.047368 | 0.053106 | 0.23462 | % | at most 3 | extracted core |
-| Dropout at 5 mA, VOUT 2% below its value at 1.8 V | 55.38 | 70.049 | 116.72 | mV | at most 200 | extracted core |
-| Quiescent current, no load | 155.17 | 155.17 | 155.17 | uA | at most 250 | extracted core |
-| Undershoot, 0.1 to 5 mA in 100 ns | 95.722 | 131.2 | 180.22 | mV | at most 200 | extracted core |
-| Overshoot, 5 to 0.1 mA in 100 ns | 108.78 | 142.28 | 184.77 | mV | at most 200 | extracted core |
-| Settling to 12 mV of final, either step | 0.56783 | 0.91723 | 1.589 | us | at most 2 | extracted core |
-| Undershoot, stretch goal (stretch) | 95.722 | 131.2 | 180.22 | mV | at most 120 | extracted core |
-| Loop phase margin, broken at the divider tap | 47.697 | 59.379 | 78.313 | deg | at least 45 | extracted core |
-| Lowest loop phase below crossover | -154.41 | -145.85 | -101.69 | deg | at least -180 | extracted core |
-| PSRR at 10 kHz, 5 mA | 42.225 | 56.337 | 67.86 | dB | at least 40 | extracted core |
-| Share of samples meeting the 3% and 45 degree rows | 1 | n/a | 1 |  | at least 0.97 | extracted core |
-| Model undershoot against the transistors | 0.21651 | 3.6147 | 9.0307 | % | at most 20 | model against extracted core |
-| Highest VOUT during power-up, supply ramp of 10 us, 1.2 kOhm load | 1.2 | 1.2006 | 1.2025 | V | at most 1.26 | extracted core |
-| Highest VOUT during power-up, supply ramp of 1 us, 1.2 kOhm load | 1.2 | 1.2006 | 1.2388 | V | at most 1.26 | extracted core |
-| Start-up after a supply ramp of 1 us, VIN at 1.62 V to VOUT within 3% | 6.1565 | 8.7434 | 13.189 | us | at most 20 | extracted core |
-| Final VOUT less the lowest VOUT after the 5 to 0.1 mA edge | 10.035 | 56.79 | 102.42 | mV | at most 50 | extracted core |
-| VOUT after a 10 ms supply ramp from the zero-current state, 1 mA load | 1.1997 | 1.2004 | 1.2019 | V | 1.164 to 1.236 | extracted core |
-| Highest VOUT during a 10 ms supply ramp, 1 mA load | 1.2003 | 1.2008 | 1.2019 | V | at most 1.26 | extracted core |
-| VOUT peak above its value before a dip of the supply to 1.25 V, 5 mA | 47.598 | 154.66 | 253.37 | mV | at most 200 | extracted core |
-| Settling to 12 mV of final after the supply is back | 0.024125 | 0.17431 | 1.4972 | us | at most 2 | extracted core |
-| VOUT peak above its value before a dip of the supply to 1.0 V, 5 mA | -0.12331 | 0.21192 | 3.7441 | mV | at most 200 | extracted core |
-| Settling to 12 mV of final after the supply is back from 1.0 V | 5.6413 | 8.4018 | 13.271 | us | at most 2 | extracted core |
-| Bias unit current after a 10 ms supply ramp from the zero state | 0.71719 | 1.0118 | 1.3798 | uA | 0.7 to 1.4 | schematic (ldo_bias alone) |
-| Model undershoot, 0.1 to 5 mA in 100 ns, with parameters from this corner's block simulations | 102.33 | 126.46 | 167.78 | mV | at most 200 | model, parameters from the extracted core |
-| Model power-up peak against the transistors, 10 us supply ramp, 1.2 kOhm load | 0.015235 | 0.015235 | 0.015235 | % | at most 20 | model against extracted core |
-| Model 10 to 90% rise time of VOUT at power-up against the transistors | 0.42589 | 0.42589 | 0.42589 | % | at most 20 | model against extracted core |
-| Current ldo_core sinks from gate, 0.2 V below vin, with fb 50 mV under vref | 165.22 | 238.12 | 318.63 | uA | at least 120 | extracted (ldo_core alone) |
-| Ramp of vrs from 0 to vref after the bias starts, 10 to 90% time over 0.8 | 3.8511 | n/a | 10.11 | us | 5 to 10 | extracted (ldo_core alone) |
-| vrs less vref once the ramp is over, at 85 C | 0 | n/a | 0 | uV | -200 to 200 | extracted (ldo_core alone) |
-
-The same runs give these figures, which have no limit:
+"Extracted leaves" means the regulator with each of ldo_core, ldo_pass, ldo_divider and ldo_cout simulated as its own extracted layout (capacitance only), joined by the schematic ldo with no wiring between them. "Extracted macro" means the macro ldo extracted whole (capacitance only), with every strap between the blocks. The wire resistance of the pass array and of the capacitor array is judged on those cells alone (see Layout). The stretch row is printed and gates nothing. Four rows of the project's own miss and are pending: the release dip, the brown-out peak at ss_res_low, the settling after a dip to 1.0 V and the soft-start ramp (see Brown-out and power-up below, and signoff/pending).
 
 | Figure | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Transistor undershoot beside the model's, one per corner | 102.6 | 131.2 | 180.2 | mV | extracted core, model bench |
 | ldo_core area | | 34,421 | | um2 | layout |
 
-The planted faults of the sign-off are caught in the CI run that closes this release. A dead start-up device fails the slow-ramp row, the ff2 tail written with 2 units for 12 takes the model's undershoot over its 200 mV row, and the soft-start's reference switch tied to vin takes the 1 us power-up peak over 1.26 V. In signoff/ldo_core.toml, the vrs-side half of the input pair wired to fb fails LVS.
+The planted faults of the sign-off are caught in the CI run that closes this release. A dead start-up device fails the bias row (the bias alone on a 10 ms supply ramp), the ff2 tail written with 2 units for 12 takes the model's undershoot over its 200 mV row, and the soft-start's reference switch tied to vin takes the 1 us power-up peak over 1.26 V. In signoff/ldo_core.toml, the vrs-side half of the input pair wired to fb fails LVS, and in signoff/ldo_divider.toml, fb drawn at 19 units above vss fails the divider's ratio row.
 
 ## Brown-out and power-up
 
@@ -173,11 +140,11 @@ Inside, the loop as built is integrated at a fixed step:
 - Stage 2 is a curve of the current into n2 against n1. ff2 is a tanh pair with its tail limit, in two halves behind their poles, into n2 against the n2 load curve (the XMd2 diode).
 - ff3 is a tanh pair with its tail limit, in two halves behind their poles, into gate. Stage 3 is a two-way table of its sink over n2 and gate, clipped at its measured ceiling. The gate is pulled up by the curve of XR3, the cascoded replica and the pair outputs over VSG, and carries the core's, the wire's and the pass device's gate capacitance.
 - The pass current is a two-way table over VSG and VSD, with the drops of the source and drain lines.
-- The output node holds the 300 pF capacitor behind 1 Ohm with its 2 pF wire, the divider with its bypass, and the load.
+- The output node holds the 300 pF capacitor behind r_cap with c_wire, the divider with its bypass, and the load. r_cap, c_wire and the source and drain lines' r_source and r_drain are the wiring between the blocks; the parameter files written by model/characterise.py set them to zero, because every block is drawn and each leaf's extraction carries its own wiring. A chip's top-level simulation can set its own.
 - The reference pin sits behind REF_OHMS and is kicked by fb through the input pairs.
 - The soft-start holds the reference that the pairs see (vrs) at 0 on a rising supply. Once vin passes release_vin, the model waits for holdoff and then ramps vrs at ramp_rate until it meets the reference pin. Whenever vin falls below undervoltage_vin, vrs returns to 0 and the sequence starts again.
 
-Every parameter comes from block simulations of the extracted ldo_core and the schematic ldo_pass, ldo_divider and ldo_cout at one corner, made by model/characterise.py. It holds n1, n2 and gate with sources and sweeps fb, n1, n2 and gate for the curves, reads capacitances and the pairs' poles from AC runs, and sweeps the pass device over VSG and VSD. The operating point of the whole regulator at 0.1 mA gives the model's starting point. The model starts there, with the soft-start over, when the supply is up at its first step. Otherwise it starts discharged with the soft-start armed.
+Every parameter comes from block simulations of the extracted ldo_core, ldo_pass, ldo_divider and ldo_cout at one corner, made by model/characterise.py. It holds n1, n2 and gate with sources and sweeps fb, n1, n2 and gate for the curves, reads capacitances and the pairs' poles from AC runs, and sweeps the pass device over VSG and VSD. The operating point of the whole regulator at 0.1 mA gives the model's starting point. The model starts there, with the soft-start over, when the supply is up at its first step. Otherwise it starts discharged with the soft-start armed.
 
 The soft-start entries come from ldo_core alone with fb following vrs and the gate held 0.6 V under vin, as in benches/softstart.sp. The supply first ramps from 0 to vdd in 10 us, as in the power-up bench, and then falls at 1 mV/us.
 
@@ -214,6 +181,30 @@ Both tables are from the model bench in the sign-off run at commit f7e3b9f, each
 
 ## Layout
 
-![ldo_core layout](ldo_core_layout.png)
+![ldo macro layout](ldo_layout.png)
 
-ldo_core is drawn in Magic from the kit's device generators by layout/ldo_core.tcl (`make layout`). It is 34,421 um2, clean in Magic's full DRC rules and in the kit's KLayout deck, and LVS-matched (81 devices, 6 ports) in the sign-off run at commit f7e3b9f. The soft-start's 6 pF ramp capacitor and the timer capacitor are nfet gate capacitance in rows of their own, and the two lvt pfets of the n1 ceiling sit in wells of their own, tied to their sources. The stage 1 input pair and its load are common-centroid (ABBA with dummies), and the ff3 pair and its mirrors are interdigitated. The pass array, divider and capacitor are not drawn in this release.
+Every cell is drawn in Magic from the kit's device generators, one Tcl script each in layout/, and `make layout` writes their GDS and the macro's LEF. The capacitor array takes the right of the macro, with its vss bar on the bottom edge. ldo_core sits at the lower left, mirrored so that its port columns face the array. The pass array sits above the core's column edge, under the vin pin and against the array's vout bar, and the divider sits above the core, away from the pass device, on a sense line of its own from the vout pin.
+
+| Cell | Size (um) | Drawn as | Own row, in its own configuration |
+|---|---|---|---|
+| ldo_core | 145.5 x 236.7 | rows of drawn units; the stage 1 input pair and its load ABBA with dummies, the ff3 pair and its mirrors interdigitated | stage 3 ceiling, soft-start ramp and vrs error |
+| ldo_pass | 32.2 x 21.6 | 128 fingers (W 5, L 0.15) in four rows of 32, an n-tap column beside every row (no p+ finger more than 3.7 um from a tap), gate fed from both ends of every row | drain current at the dropout point, at least 5 mA |
+| ldo_divider | 70.0 x 16.2 | 40 units of res_high_po (w 0.69, l 5.5) and two dummies, ABBA ten times with a p-tap ring, the bypass MIM beside them, taps 21 to 24 labelled | tap 20 over vout within 0.25% of one half |
+| ldo_cout | 508.7 x 359 | 165 plates of 30 x 30 um in 15 x 11, top plates on a metal4 and metal5 mesh, bottom plates one metal3 sheet | series resistance from the vout port at most 0.5 Ohm |
+| ldo | 674.15 x 359 | the four cells with straps and the pins | load step and accuracy, extracted whole |
+
+The straps are sized by the kit's technology LEF (sky130_fd_sc_hd, nominal), whose DCCURRENTDENSITY figures hold at Tj = 90 C: 2.8 mA/um on metal1 and metal2, 6.8 mA/um on metal3 and metal4, and 0.29 to 0.48 mA a cut for via to via3. The pass array's source and drain straps are 0.1 Ohm each from the farthest finger in its resistance extraction, to which Magic adds about 0.7 Ohm of p+ diffusion contacts on each side. The capacitor array's mesh is 0.09 Ohm from the farthest plate by hand and 0.03 Ohm in its extraction at 10 MHz.
+
+Magic's extraction of the macro with wire resistance held 37,617 resistors, and one load step did not finish in 30 minutes, so the macro is extracted for capacitance only (note on wire resistance on the macro). 
+
+The load step on the macro extracted whole sits beside the same step on the extracted leaves (CI run on a fresh clone of commit e9b552c, every corner with its supply and temperature sweeps):
+
+| Figure | Extracted leaves | Extracted macro | Limit |
+|---|---|---|---|
+| Undershoot, 0.1 to 5 mA in 100 ns, worst | 177.7 mV | 178.1 mV | 200 mV |
+| Overshoot, 5 to 0.1 mA in 100 ns, worst | 181.3 mV | 181.6 mV | 200 mV |
+| Settling to 12 mV, worst | 1.626 us | 1.627 us | 2 us |
+| VOUT error, 0.1 to 5 mA, worst | 0.2349% | 0.2349% | 3% |
+
+Every worst case is at ff_res_high (1.62 V, 85 C for the step, 1.98 V, 85 C for the error). The same run gives 13.59 mA through ldo_pass at the dropout point at ss_cold (at least 5 mA), a divider ratio within 3e-11% of one half, 0.030 Ohm of series resistance in ldo_cout, and 280 to 352 pF of output capacitance over the corners (315 pF at tt).
+
