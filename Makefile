@@ -88,7 +88,7 @@ error-budget: layout
 # Every bench at the typical point (tt, 1.8 V, 27 C), then the table against the last whole
 # sign-off run of both configurations (make signoff). signoff sim ends with 1 when a pending row
 # is missed at that point, which still leaves its figure for the table; a worse end stops here.
-TYPICAL_BENCHES := powerup powerup_fast accuracy dropout iq loadstep stability psrr powerup_slow brownout bias model
+TYPICAL_BENCHES := powerup powerup_fast softstart accuracy dropout iq loadstep stability psrr powerup_slow brownout bias model model_powerup
 
 datasheet-table: layout
 	$(SIGNOFF) sim signoff/ldo.toml $(TYPICAL_BENCHES) --corner tt --at vdd=1.8 --at temp=27 --samples 0 \

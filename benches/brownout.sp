@@ -12,10 +12,16 @@ Rsup src vin 0.1
 Vref refsrc 0 0.6
 Rref refsrc vref 10k
 
+* TAP SELECTS, ALL LOW FOR TAP 20
+Vsel21 sel21 0 0
+Vsel22 sel22 0 0
+Vsel23 sel23 0 0
+Vsel24 sel24 0 0
+
 * REGULATOR AND LOAD
 * The load sinks exactly 5 mA above 0.3 V and fades to zero below about 0.1 V. An ideal 5 mA
 * source would pull VOUT to about -3 V once the regulator lets go at 1.0 V, which no core does.
-X1 vin 0 vref vout ldo
+X1 vin 0 vref vout sel21 sel22 sel23 sel24 ldo
 Bload vout 0 I = 5m*tanh(max(v(vout), 0)/25m)
 
 .control

@@ -19,6 +19,10 @@ SLOW_WINDOW = 100e-6
 
 IQ_WINDOW = (45e-6, 50e-6)
 
+RAMP_LEVELS = (0.1, 0.9)
+REFERENCE_RANGE = (0.5, 0.7)
+REFERENCE_WINDOW = 10e-6
+
 DIP_START = 5e-6
 SUPPLY_RISE = (16e-6, 17e-6)
 DEEP_DIP_START = 22e-6
@@ -308,6 +312,18 @@ def release_dip_mv(time, vout):
     return (final - lowest(time, vout, EDGES[1], LOADSTEP_STOP)) * 1e3
 
 
+def plateau_end_v(time, vout):
+    """The VOUT farthest from nominal over the last 0.5 us of each plateau: before the step up,
+    at 5 mA before the release, and at light load at the end of the run. A main path latched at
+    the old load's level shows here, not in the settling time, which is taken against the
+    plateau's own mean."""
+    extremes = []
+    for stop in EDGES + (LOADSTEP_STOP,):
+        times, values = window(time, vout, stop - FINAL_WINDOW, stop)
+        extremes += [float(np.min(values)), float(np.max(values))]
+    return max(extremes, key=lambda value: abs(value - NOMINAL))
+
+
 def loadstep(directory):
     time, vout = load(directory, "loadstep.txt", "time", "v(vout)")
     rising("loadstep.txt", time)
@@ -316,6 +332,48 @@ def loadstep(directory):
         "overshoot_mv": lambda: peak_figures(time, vout)[1],
         "settle_us": lambda: settle_us(time, vout),
         "release_dip_mv": lambda: release_dip_mv(time, vout),
+        "plateau_v": lambda: plateau_end_v(time, vout),
+    }
+
+
+# SOFT-START
+
+def last_rise(time, signal, level):
+    """Instant of the last upward crossing of level."""
+    above = signal >= level
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(crossings) == 0:
+        raise MeasureError(f"signal never rises through {level:.4g}")
+    index = crossings[-1]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def soft_start_figures(time, vref, vrs):
+    """Start and 10 to 90% ramp of vrs against vref's final level, and the final vrs error."""
+    stop = time[-1]
+    reference = time_mean(time, vref, stop - REFERENCE_WINDOW, stop)
+    if not REFERENCE_RANGE[0] <= reference <= REFERENCE_RANGE[1]:
+        raise MeasureError(f"vref ends at {reference:.4g} V, not near 0.6 V")
+    final = time_mean(time, vrs, stop - REFERENCE_WINDOW, stop)
+    low, high = (share * reference for share in RAMP_LEVELS)
+    if final < high:
+        raise MeasureError(f"vrs ends at {final:.4g} V, under 90% of vref")
+    start = last_rise(time, vrs, low)
+    end = last_rise(time, vrs, high)
+    if end <= start:
+        raise MeasureError("vrs passes 90% of vref before its last rise through 10%")
+    return start, (end - start) / (RAMP_LEVELS[1] - RAMP_LEVELS[0]), final - reference
+
+
+def softstart(directory):
+    time, vref, vrs = load(directory, "softstart.txt", "time", "v(vref)", "vrs")
+    rising("softstart.txt", time)
+    result = once(lambda: soft_start_figures(time, vref, vrs))
+    return {
+        "start_us": lambda: result()[0] * 1e6,
+        "ramp_us": lambda: result()[1] * 1e6,
+        "vrs_error_uv": lambda: result()[2] * 1e6,
     }
 
 
@@ -328,6 +386,11 @@ def brownout_figures(time, vout, dip_start, supply_rise, stop):
     before = final_value(time, vout, dip_start)
     peak = highest(time, vout, rise_start, stop)
     return (peak - before) * 1e3, settling(time, vout, rise_end, stop) * 1e6
+
+
+def restart_us(time, vout, supply_back, stop):
+    """Time from the supply being back to the last entry of VOUT into the 3% band before stop."""
+    return (last_entry(time, vout, BAND[0], BAND[1], supply_back, stop) - supply_back) * 1e6
 
 
 def brownout(directory):
@@ -348,7 +411,98 @@ def brownout(directory):
         "settle_us": lambda: first()[1],
         "deep_peak_mv": lambda: deep()[0],
         "deep_settle_us": lambda: deep()[1],
+        "deep_restart_us": lambda: restart_us(time, vout, DEEP_SUPPLY_RISE[1], BROWNOUT_STOP),
     }
+
+
+# TAP NOTCHES
+# The notch deck holds tap 20 to NOTCH_START_US, then enters each tap of NOTCH_TAPS in turn for
+# NOTCH_HOLD_US, one run a load. Notch 0 is the hold at tap 20 before the first edge.
+
+NOTCH_START_US = 2
+NOTCH_HOLD_US = 5
+NOTCH_TAPS = (20, 21, 22, 23, 24, 23, 22, 21, 20)
+NOTCH_LOADS = ("0u", "10u", "200u")
+SELECTED_TAPS = (21, 22, 23, 24)
+
+
+def tap_level(tap):
+    return NOMINAL * 20 / tap
+
+
+def notch_spans():
+    """(start, stop, tap entered, tap left) of every notch, notch 0 first."""
+    spans = [(0.0, NOTCH_START_US * 1e-6, NOTCH_TAPS[0], NOTCH_TAPS[0])]
+    for index in range(1, len(NOTCH_TAPS)):
+        start = NOTCH_START_US + (index - 1) * NOTCH_HOLD_US
+        spans.append((start * 1e-6, (start + NOTCH_HOLD_US) * 1e-6, NOTCH_TAPS[index], NOTCH_TAPS[index - 1]))
+    return spans
+
+
+def check_selects(time, selects):
+    """Every select is at its level of the schedule in the middle of every notch."""
+    high = max(float(np.max(values)) for values in selects.values())
+    if high < 1.0:
+        raise MeasureError(f"no select rises above {high:.3g} V")
+    for start, stop, tap, _ in notch_spans():
+        middle = (start + stop) / 2
+        for selected, values in selects.items():
+            level = value_at(time, values, middle)
+            wanted = high if selected == tap else 0.0
+            if abs(level - wanted) > 0.05 * high:
+                raise MeasureError(f"sel{selected} is {level:.3g} V at {middle * 1e6:.3g} us, "
+                                   f"not {wanted:.3g} V for tap {tap}")
+
+
+def notch_figures(time, vout):
+    """Per notch: the lowest VOUT under the lower of the levels entered and left, the highest over
+    the higher of them (both in % and at least zero), and VOUT over the last 0.5 us, taken
+    farthest from the level entered, with its error in %."""
+    rows = []
+    for start, stop, entered, left in notch_spans():
+        low_level, high_level = sorted((tap_level(entered), tap_level(left)))
+        times, values = window(time, vout, start, stop)
+        end = window(time, vout, stop - FINAL_WINDOW, stop)[1]
+        end_v = float(max(end, key=lambda value: abs(value - tap_level(entered))))
+        rows.append({
+            "under_pct": max(0.0, (low_level - float(np.min(values))) / low_level * 100),
+            "over_pct": max(0.0, (float(np.max(values)) - high_level) / high_level * 100),
+            "high_v": float(np.max(values)),
+            "end_v": end_v,
+            "end_pct": abs(end_v - tap_level(entered)) / tap_level(entered) * 100,
+            "rising": entered < left,
+        })
+    return rows
+
+
+def notch_run(directory, load_name):
+    filename = f"notch_{load_name}.txt"
+    names = [f"v(sel{tap})" for tap in SELECTED_TAPS]
+    time, vout, *selects = load(directory, filename, "time", "v(vout)", *names)
+    rising(filename, time)
+    if time[-1] < notch_spans()[-1][1] - 1e-12:
+        raise MeasureError(f"{filename} ends at {time[-1] * 1e6:.4g} us, before the last notch")
+    check_selects(time, dict(zip(SELECTED_TAPS, selects)))
+    return notch_figures(time, vout)
+
+
+def notch(directory):
+    runs = {name: once(lambda name=name: notch_run(directory, name)) for name in NOTCH_LOADS}
+
+    def worst(key, rows_of=lambda rows: rows[1:]):
+        return max(row[key] for run in runs.values() for row in rows_of(run()))
+
+    figures = {
+        "undershoot_pct": lambda: worst("under_pct"),
+        "overshoot_pct": lambda: worst("over_pct"),
+        "rise_peak_v": lambda: worst("high_v", lambda rows: [row for row in rows if row["rising"]]),
+        "end_error_pct": lambda: worst("end_pct", lambda rows: rows),
+    }
+    for name, run in runs.items():
+        for index in range(len(NOTCH_TAPS)):
+            for key in ("under_pct", "over_pct", "end_v"):
+                figures[f"n{index}_{name}_{key}"] = lambda run=run, index=index, key=key: run()[index][key]
+    return figures
 
 
 # LOOP GAIN
@@ -467,9 +621,11 @@ BENCHES = {
     "iq": iq,
     "loadstep": loadstep,
     "brownout": brownout,
+    "softstart": softstart,
     "stability": stability,
     "psrr": psrr,
     "mismatch": mismatch,
+    "notch": notch,
 }
 
 

@@ -9,9 +9,15 @@ Rsup src vin 0.1
 Vref refsrc 0 0.6
 Rref refsrc vref 10k
 
+* TAP SELECTS, ALL LOW FOR TAP 20
+Vsel21 sel21 0 0
+Vsel22 sel22 0 0
+Vsel23 sel23 0 0
+Vsel24 sel24 0 0
+
 * REGULATOR, LOOP BROKEN AT THE DIVIDER TAP
 * One instance serves every analysis, so that all of them see the same mismatch draw.
-X1 vin 0 vref vout fbtap fbin ldo_open
+X1 vin 0 vref vout fbtap fbin sel21 sel22 sel23 sel24 ldo_open
 Vinj fbin fbtap dc 0 ac 0
 Iinj 0 fbtap dc 0 ac 0
 

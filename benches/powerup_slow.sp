@@ -11,8 +11,14 @@ Rsup src vin 0.1
 Vref refsrc 0 0.6
 Rref refsrc vref 10k
 
+* TAP SELECTS, ALL LOW FOR TAP 20
+Vsel21 sel21 0 0
+Vsel22 sel22 0 0
+Vsel23 sel23 0 0
+Vsel24 sel24 0 0
+
 * REGULATOR AND LOAD
-X1 vin 0 vref vout ldo
+X1 vin 0 vref vout sel21 sel22 sel23 sel24 ldo
 Rload vout 0 1.2k
 
 .control

@@ -9,8 +9,14 @@ Rsup src vin 0.1
 Vref refsrc 0 0.6
 Rref refsrc vref 10k
 
+* TAP SELECTS, ALL LOW FOR TAP 20
+Vsel21 sel21 0 0
+Vsel22 sel22 0 0
+Vsel23 sel23 0 0
+Vsel24 sel24 0 0
+
 * REGULATOR, LOOP BROKEN AT THE DIVIDER TAP
-X1 vin 0 vref vout fbtap fbin ldo_open
+X1 vin 0 vref vout fbtap fbin sel21 sel22 sel23 sel24 ldo_open
 Rload vout 0 {1.2/iload}
 
 * INJECTION

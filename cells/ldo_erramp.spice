@@ -23,15 +23,17 @@ XMcv vc pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps
 XMcs vc vc cr vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcr cr cr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XM2, so the floor tracks it
 
-* N1 CEILING
-* XMhl sinks the stage 1 tail once n1 is 300 to 400 mV over its working level. Any closer,
-* its subthreshold leak into n1 at 85 C shifts VOUT and costs PSRR (2.8 nA at ff, 85 C).
-* hr is an XM2-like diode at a high density, and XMhs shifts it down by one lvt gate voltage.
-XMhv hr pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-XMhr hr hr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow, sets the ceiling
-XMhs vh vh hr hr sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well, four times XMhl
-XMhk vh nbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a seventh of a unit
-XMhl vss vh n1 n1 sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own well, body on n1
+* INTEGRATOR CLAMP
+* After a load release a few mV more on n1 let XM2 take all of XMp2's current, stage 3
+* turned off, and ff3 alone had to sink the gate load. Stage 1 may now raise n1 only while
+* stage 3 carries more than a share of its light-load current. XMsn copies XMd2 against the
+* share from XMsp, and what the copy falls short of flows in XMcd, which XMca mirrors out of
+* n1. The steal is proportional and leaves stage 1's tail and mirror running. A steal of four
+* times the shortfall set up a limit cycle at no load and 85 C on fast devices.
+XMsn x n2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ XMd2's aspect at a quarter of its gate area, which a 45 degree margin at ss_res_low needs
+XMsp x pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.09 to 0.24 uA, a quarter of XMd2's 0.1 mA current or less
+XMcd x x vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMca n1 x vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STAGE 2
 * n2 is held low-impedance by the diode XMd2, so the second main stage adds

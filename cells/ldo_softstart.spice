@@ -16,9 +16,23 @@ XMdp dead nbias vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1
 XMdn dead nbias vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * RAMP
-XMss r pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit, at the unit length so it tracks the bias
 XCr vss r vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 pF, about 7 us for the 0.6 V of the ramp at tt
 XMrs r dead vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrf r ramping vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ takes r the rest of the way to vin
+
+* RAMP CURRENT
+* XMvp holds vref across XRr, and XMvo carries an eighth of that current into r. A share of
+* the bias unit would follow its 2:1 spread over corners and temperature. XMvs turns both
+* off once the ramp is over, so the copy draws no quiescent current, and x falls to vss.
+XMvt cv pbias vin vin sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter unit
+XMva g vref cv vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvb dx x cv vin sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMla dx dx vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlb g dx vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMvp x g vin vin sky130_fd_pr__pfet_01v8 W=2 L=4 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvo r g vin vin sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRr x vss vss sky130_fd_pr__res_high_po_0p69 L=390 $ about 184 kOhm, 3.3 uA at tt
+XMvs g ramping vin vin sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SWITCH
 * XMsw follows r down by its threshold during the ramp and is a closed switch once r has

@@ -241,3 +241,121 @@ The plan for the drawn macro was checked against the retention mode that follows
      - LVS of ldo_divider.
 
 Checked without a fault: the strap widths and cut counts against the kit's electromigration figures; the drop along the pass device's drain strap, which lies inside the loop because the divider senses vout at the pin (the old wire estimates moved the undershoot by 2 mV); 1 Ohm of vss shared between the capacitor's return and the core (0.17 mV at DC); 10 fF from gate to fb (undershoot 143.4 mV against 144.3 mV); the gate strap's RC (a pole above 800 MHz); the 40-unit divider's mismatch by hand (7.7 mV at 3 sigma at VOUT, against 6.0 mV for the eight long units); and the pass device's heat (about 0.08 K 50 um away). The reviewer did not run the phase margin or PSRR with parasitics, nor any corner but tt.
+
+
+Integrator clamp and tap switches
+---------------------------------
+
+The plan's design review, findings 19 to 23 and 28 to 32, came from reviews of the retention plan and of a first cure for the release ring, stage 1 gated by an error window. Rows 40 to 49 give each finding with the run of this project that covers it. Findings 19 to 22 concern the retention mode, which is built next, so their rows name where they are met today and what the mode adds. The clamp was then handed to one reviewer who had only the specification, the plan and the cells (rows 50 on).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 40
+     - Entering retention in one tap step leaves fb 120 mV over vrs at 200 uA, and VOUT passes under 0.917 V (finding 19 of the plan's review).
+     - serious
+     - The tap moves one unit at a time, each notch held while the loop is in the active mode. The divider switches fb to one of taps 20 to 24, and the notch bench walks them one at a time.
+     - notch rows at 0, 10 and 200 uA at every corner and sweep; the retention mode's entry bench follows with the mode.
+   * - 41
+     - XR3 and the divider take 29 of the 25 uA retention budget before any stage current (finding 20).
+     - serious
+     - Belongs to the retention mode, which raises the gate load and scales the bias. Nothing in this change adds current at no load except the clamp's share of 0.07 to 0.18 uA.
+     - quiescent row (154.2 uA at tt, extracted leaves); the retention iq row follows with the mode.
+   * - 42
+     - The lag zero sits above the retention crossover at 10 uA (finding 21).
+     - serious
+     - Belongs to the retention mode (stage 1 scaled by more than ff3 under lp). The clamp is off in small signal from 0.1 to 5 mA, so the active loop is unchanged.
+     - stability rows at every corner (45.5 degrees worst, ss_res_low, 5 mA); the retention stability bench follows with the mode.
+   * - 43
+     - A brown-out below the regulation point is neither re-armed nor flagged (finding 22).
+     - serious
+     - The dropout flag and the undervoltage re-arm were built with the soft-start. The clamp stays off in dropout (x under 3 mV), so stage 1 still drives n1 to its floor.
+     - brownout rows at every corner and sweep; a 200 us hold at 1.25 V and 5 mA at ss_res_low, where the flag sets 52 us into the hold with VOUT at 1.022 V (scratch run, schematic).
+   * - 44
+     - Every notch winds the main path: a few mV of n1 turn stage 3 off, and after the last notch ff3 alone holds the gate (finding 23).
+     - fatal
+     - The integrator clamp on the actuator: XMsn copies XMd2 against a share from the bias unit, and XMca mirrors the shortfall out of n1. The same mechanism set the release dip, now 1.5 to 34.1 mV against up to 102.3 mV (extracted leaves).
+     - release_dip and the notch rows at every corner and sweep; the planted fault ``tests/faults/clamp_sense.patch``.
+   * - 45
+     - With n1 frozen by an error window, stage 3 keeps the old load's current and the loop latches near 1.10 V (finding 28).
+     - fatal
+     - No error window. The clamp acts only while stage 3 is starved, and stage 1 integrates at every other time, so n1 always reaches the new load's level.
+     - row plateau_end, VOUT over the last 0.5 us of each load-step plateau within 1.164 to 1.236 V (1.1985 to 1.1994 V, extracted leaves); the notch end rows.
+   * - 46
+     - An error window cannot be both wider than its sense's offset and narrow enough for n1 (finding 29).
+     - fatal
+     - The clamp's threshold is a current ratio, so no window and no voltage sense are needed.
+     - mismatch_yield at ss_cold with the clamp in; the notch rows.
+   * - 47
+     - Diverting stage 1's tail kicks n1 by 10 to 18 mV at every engage and release (finding 30).
+     - serious
+     - Stage 1's tail and mirror keep running. XMca's gate moves by about 0.3 V on its diode, through about 1.2 fF of overlap, so under 0.4 fC reaches n1.
+     - release_dip and the notch rows at every corner and sweep.
+   * - 48
+     - An error-gated stage 1 latches at power-up and after the 1.0 V re-arm, with VOUT near 2 vrs + 0.4 V (finding 31).
+     - fatal
+     - The clamp does not look at the error. While vrs ramps, fb lags it and stage 3 runs, so the clamp is off and stage 1 integrates with its floor.
+     - rows powerup_peak, powerup_fast_peak and powerup_slow_peak (at most 1.2445 V, extracted leaves), brownout_deep_peak and brownout_deep_restart.
+   * - 49
+     - An error-gated stage 1 blinds the dropout flag (finding 32).
+     - serious
+     - In dropout stage 3 runs at its ceiling and the clamp is off, so the floor's clamp current still sets the flag.
+     - the 200 us hold at 1.25 V at ss_res_low of row 43.
+   * - 50
+     - The first clamp's own loop (n1, XM2, n2, XMsn, x, XMca) was unstable wherever it engaged: -72 degrees at ff_hot, 85 C, 1.98 V at no load, and a 123 ns relaxation oscillation that held VOUT at up to 1.373 V (reviewer's runs on the cut with a steered one-unit tail).
+     - fatal
+     - The steal is now proportional and equal to the shortfall: XMcd takes what the copy falls short of, and XMca mirrors it one to one. n1 is the only integrating node of the clamp. A steal of four times the shortfall still held a limit cycle at no load, 85 C on fast devices (note on notches at no load and at 10 uA).
+     - a 40 us run after a load step to 0, 5, 10 and 20 uA at ff_hot and ff_res_high, 85 C, both supplies: gate ripple under 1 uV at 5 uA and above, and at most 1.2 mV decaying at no load (scratch runs, schematic); notch rows.
+   * - 51
+     - A release from 5 mA to no load or 10 uA latched VOUT at 1.25 to 1.37 V at 85 C with the first clamp.
+     - fatal
+     - As row 50. With the kept clamp the releases to 0, 10 and 40 uA end at 1.1997 to 1.2441 V at every 85 C corner and supply, the highest at no load at ff_res_high, 1.98 V (row 53).
+     - row plateau_end on the load step; release runs to 0, 10 and 40 uA at every 85 C corner and supply (scratch runs, schematic).
+   * - 52
+     - Notches at 85 C with 0 or 10 uA went the wrong way with the first clamp (tap 23 to 24 rising to 1.101 V at tt, 1.98 V).
+     - fatal
+     - As row 50. The kept clamp takes every notch at 200 uA, but VOUT still falls too slowly at 0 and 10 uA at the fast, hot corners (row 53), and undershoots by 3.16% at 10 uA at ss_res_low, -40 C.
+     - the four notch rows, pending with three attempts.
+   * - 53
+     - Any clamp that holds stage 3 at a share lifts VOUT at no load, about 7 mV per uA of forced stage 3 current: 1.244 V at ff_res_high, 85 C, 1.98 V with the kept clamp, against 1.212 V without it.
+     - serious
+     - Accepted for the active mode, where no locked row is taken under 0.1 mA. The share was lowered from half a unit to a bias unit at six times its length, which the release dip allows (34.1 mV at most on the extracted leaves).
+     - notch rows at 0 uA (pending); the datasheet states VOUT at no load.
+   * - 54
+     - The share rises with temperature while XMd2's light-load current falls, so the threshold spans 5 to 8% of XMd2's 0.1 mA current at -40 C and 14 to 35% at 85 C.
+     - serious
+     - Not changed in this cut. A share taken from a res_high_po replica of XR3 across the pass device's VSG would track what stage 3 sinks at light load. It is left for the retention mode, which must rework the light-load loop in any case.
+     - notch rows at 10 uA at -40 C (undershoot pending at ss_res_low).
+   * - 55
+     - The first clamp's tail was twice stage 1's and in triode, and it drew 2.2 uA from n1 at engage and 2.7 to 5.5 fC at release.
+     - serious
+     - The tail and the steering pair are gone. XMca's gate moves with the x diode only.
+     - release_dip and the notch rows.
+   * - 56
+     - With the clamp off, VOUT at no load on tap 24 is already 1.034 to 1.047 V at ff, 85 C, 1.98 V, over the 1.03 V retention limit, because ff3's folded output leaves the gate 89 to 109 mV under vin and the pass device then passes 7 to 9 uA.
+     - serious
+     - Belongs to the retention mode: a load on vout that outruns the pass device's leakage at tap 24, or more headroom for the gate.
+     - the retention VOUT row at 0 uA, built with the mode.
+   * - 57
+     - The dropout flag sets 52 us into a 1.25 V hold at 5 mA at ss_res_low, -40 C, not about 2 us, because the floor's clamp current is only 0.059 uA there. The clamp does not change it.
+     - serious
+     - Open. The flag is the analog half of the retention mode's ready, which compares VOUT with its band directly (finding 26 of the plan's review).
+     - the ready bench of the retention mode.
+   * - 58
+     - A step from no load to 5 mA gives 207.6 mV of undershoot at ff_res_high, 85 C, 1.62 V, with or without the clamp. A domain ungating from retention can start from no load.
+     - serious
+     - Belongs to the retention mode's ungating row (at most 200 mV from the retention load).
+     - the retention exit bench.
+   * - 59
+     - The threshold's mismatch is about plus or minus 20% at 3 sigma, and the mismatch run at ss_cold cannot see a fault that only appears hot at light load.
+     - minor
+     - Accepted. The kept clamp is off at 0.1 mA and above at every corner (x at most 0.02 V), so the locked rows do not depend on the threshold.
+     - mismatch_yield at ss_cold with the clamp in.
+
+The reviewer's figures are schematic runs on copies of the cells taken while the clamp was being sized, most on the first cut with a steered tail (rows 50 to 52, 55); rows 53, 56 to 59 hold for the kept clamp. The runs on the kept clamp named in the last column were made on the cells of this change.

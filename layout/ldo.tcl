@@ -29,6 +29,13 @@ proc found {cell layers x1 y1 x2 y2} {
     if {[llength $b] != 4} {error "no $layers in $x1 $y1 $x2 $y2 of $cell"}
     return $b
 }
+proc labelled {cell net} {
+    load $cell; units microns; box values 0 0 0 0
+    findlabel $net
+    set b [box values]
+    if {$b eq {0 0 0 0}} {error "no label $net in $cell"}
+    return $b
+}
 foreach leaf $leaves {
     load $leaf; units microns; select top cell
     set frame($leaf) [box values]
@@ -48,10 +55,8 @@ lassign $frame(ldo_pass) p1 p2 p3 p4
 set bar(pass,gate) [found ldo_pass m2 $p1 $p2 [expr {$p1 + 0.5}] $p4]
 set bar(pass,vin) [found ldo_pass m3 $p1 [expr {$p4 - 2.9}] $p3 $p4]
 lassign $frame(ldo_divider) d1 d2 d3 d4
-# the fb bar only, between the vss and vout bars that run along the bottom and top edges
-set bar(divider,fb) [found ldo_divider m2 $d1 [expr {$d2 + 1.0}] [expr {$d1 + 0.5}] [expr {$d4 - 1.0}]]
-set bar(divider,vss) [found ldo_divider m2 $d1 $d2 $d3 [expr {$d2 + 0.3}]]
-set bar(divider,vout) [found ldo_divider m2 $d1 [expr {$d4 - 0.3}] $d3 $d4]
+# ldo_divider: each port by its label, on metal2
+foreach net {fb vss vout vin sel21 sel22 sel23 sel24} {set bar(divider,$net) [labelled ldo_divider $net]}
 lassign $frame(ldo_cout) c1 c2 c3 c4
 # the vout bar's width where it runs alone, beside the vss bar under the first row of plates
 set bar(cout,vout) [found ldo_cout m4 $c1 $c2 [expr {$c1 + 50.0}] [expr {$c2 + 10.0}]]
@@ -62,6 +67,7 @@ lset bar(cout,vout) 1 $c2; lset bar(cout,vout) 3 $c4
 # at the bottom left, mirrored so that its port columns face the array, and ldo_pass above the
 # core's column edge, against the array's vout bar and under the top edge where vin enters.
 # ldo_divider sits above the core, at the far side from the pass, and senses vout at the pin.
+# Its select pins leave on the macro's left edge.
 set vss_bus 12                     ;# bottom bus, as the array's own vss bar
 set core_y [expr {$vss_bus + 2.0}]
 set channel 20                     ;# between the core's columns and the array
@@ -103,6 +109,10 @@ set pvin [shift $bar(pass,vin) [expr {$pass_x - $p1}] [expr {$pass_y - $p2}]]
 set dfb [shift $bar(divider,fb) [expr {$divider_x - $d1}] [expr {$divider_y - $d2}]]
 set dvss [shift $bar(divider,vss) [expr {$divider_x - $d1}] [expr {$divider_y - $d2}]]
 set dvout [shift $bar(divider,vout) [expr {$divider_x - $d1}] [expr {$divider_y - $d2}]]
+set dvin [shift $bar(divider,vin) [expr {$divider_x - $d1}] [expr {$divider_y - $d2}]]
+foreach net {sel21 sel22 sel23 sel24} {
+    set dsel($net) [shift $bar(divider,$net) [expr {$divider_x - $d1}] [expr {$divider_y - $d2}]]
+}
 set cvout [shift $bar(cout,vout) [expr {$cout_x - $c1}] [expr {- $c2}]]
 
 # Extend a core column in metal1 to y, then turn into metal2 there.
@@ -162,6 +172,11 @@ via_stack m2 m3 $vin_x $vin_y 0.3
 rect m3 [expr {$vin_x - 0.5}] $vin_y [expr {$vin_x + 0.5}] $s4
 rect m3 [expr {$vin_x - 0.5}] $s2 $s3 $s4
 
+# The divider's select logic takes vin from that riser at the right end of its top bar.
+lassign $dvin n1 n2 n3 n4
+rect m2 [expr {$n3 - 1.0}] $n2 [expr {$vin_x + 0.3}] $n4
+via_stack m2 m3 $vin_x [expr {($n2 + $n4) / 2.0}] 0.3
+
 # VOUT SENSE
 # The divider's upper end leaves on metal5 and lands on the array's bar at the vout pin, so that
 # the drop along the pass device's drain strap stays inside the loop.
@@ -184,6 +199,12 @@ pin vin m3 $s1 [expr {$s4 - 2.0}] $s3 $s4 1
 pin vss m3 [expr {$cout_x - 20.0}] 0 $cout_x $vss_bus 2
 pin vref m2 [expr {$vref_x - 0.2}] 0 [expr {$vref_x + 0.2}] 1.0 3
 pin vout m4 $a1 [expr {$a4 - 12.0}] $a3 $a4 4
+set index 4
+foreach net {sel21 sel22 sel23 sel24} {
+    lassign $dsel($net) e1 e2 e3 e4
+    rect m2 0 $e2 [expr {$e1 + 0.3}] $e4
+    pin $net m2 0 $e2 1.0 $e4 [incr index]
+}
 
 # OUTPUT
 select top cell

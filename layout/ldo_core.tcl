@@ -2,6 +2,8 @@
 # Name, model, unit w and l (um), units, nets (drain gate source, or a resistor's two ends).
 # A MOS device is drawn as its units in parallel (w each) and a resistor as its units in
 # series (l is the whole length), so a new count or size is an edit of this table alone.
+# Nets take their names from the cells. The soft-start's x is named s_x to keep it apart from
+# the amplifier's x.
 # A MOS capacitor is an nfet with its gate on the node and drain and source on vss.
 set devices {
     b_M3    pfet_01v8          1     2     4   {pbias pbias vin}
@@ -19,9 +21,18 @@ set devices {
     s_Mrl   nfet_01v8          1     1     1   {r low vss}
     s_Mdp   pfet_01v8          0.42 15     1   {dead nbias vin}
     s_Mdn   nfet_01v8          3     2     1   {dead nbias vss}
-    s_Mss   pfet_01v8          1     4     1   {r pbias vin}
     s_Cr    nfet_01v8         10    10     7   {vss r vss}
     s_Mrs   nfet_01v8          1     1     1   {r dead vss}
+    s_Mrf   pfet_01v8          0.42  1     1   {r ramping vin}
+    s_Mvt   pfet_01v8          1     8     1   {cv pbias vin}
+    s_Mva   pfet_01v8_lvt      2     2     1   {g vref cv}
+    s_Mvb   pfet_01v8_lvt      2     2     1   {dx s_x cv}
+    s_Mla   nfet_01v8          1     4     1   {dx dx vss}
+    s_Mlb   nfet_01v8          1     4     1   {g dx vss}
+    s_Mvp   pfet_01v8          2     4     8   {s_x g vin}
+    s_Mvo   pfet_01v8          2     4     1   {r g vin}
+    s_Rr    res_high_po_0p69   0.69 390   15   {s_x vss}
+    s_Mvs   pfet_01v8          0.42  1     1   {g ramping vin}
     s_Msw   nfet_01v8_lvt      2     0.5  10   {vref r vrs}
     s_Mhd   nfet_01v8          0.42  1     1   {vrs hold vss}
     s_Mhp   pfet_01v8          0.42  4     1   {hold r vin}
@@ -50,11 +61,10 @@ set devices {
     a_Mcv   pfet_01v8          1     6     1   {vc pbias vin}
     a_Mcs   nfet_01v8          4     1     2   {vc vc cr}
     a_Mcr   nfet_01v8          5     5     8   {cr cr vss}
-    a_Mhv   pfet_01v8          1     2     1   {hr pbias vin}
-    a_Mhr   nfet_01v8          0.42  3     1   {hr hr vss}
-    a_Mhs   pfet_01v8_lvt      4     1     1   {vh vh hr}
-    a_Mhk   nfet_01v8          0.42  2     1   {vh nbias vss}
-    a_Mhl   pfet_01v8_lvt      1     2     1   {vss vh n1}
+    a_Msn   nfet_01v8          1     0.5   1   {x n2 vss}
+    a_Msp   pfet_01v8          1    12     1   {x pbias vin}
+    a_Mcd   nfet_01v8          1     1     1   {x x vss}
+    a_Mca   nfet_01v8          1     1     1   {n1 x vss}
     a_Mp2   pfet_01v8          1     2    12   {n2 pbias vin}
     a_M2    nfet_01v8          5     5     8   {n2 n1 vss}
     a_Md2   nfet_01v8          2     1     1   {n2 n2 vss}
@@ -83,29 +93,28 @@ set ports {vin vss vref fb gate dropout}  ;# the order of .subckt ldo_core
 # Bottom to top, each with its body net and its units from left to right. spread interdigitates
 # the devices by their counts, and centroid sets two devices of equal even count as ABBA. A
 # dummy (-) takes the size of the unit to its left, or else to its right, and has every
-# terminal on the body net. A PMOS with its body on its source (the input pairs, a_Mhs,
-# a_Mhl) has a row, and so an n-well, to itself.
+# terminal on the body net. A PMOS with its body on its source (the input pairs) has a
+# row, and so an n-well, to itself.
 proc row {body args} {lappend ::rows [list $body [concat {*}$args]]}
 set rows {}
 proc all_rows {} {
     row vss - [spread b_M2 b_M1] b_S3 -
     row vss - [centroid a_Ml1a a_Ml1b] - b_S1 a_Mcl [spread a_Mcs]
     row vss - [spread a_M2 a_Mcr] - - [spread a_M3] -
-    row vss - [spread a_Mnao a_Mna] [spread a_Mnbo a_Mnb] - - [centroid a_Mf2la a_Mf2lb] - a_Md2
-    row vss a_Mhr a_Mhk s_Mus s_Mun s_Mrl s_Mdn s_Mrs s_Mhd s_Mrn s_Mvr s_Mvk s_Mtk s_Mtc s_Mtl s_Ma1n s_Ma2n \
-        [spread s_Msw] s_Mhn
+    row vss - [spread a_Mnao a_Mna] [spread a_Mnbo a_Mnb] - - [centroid a_Mf2la a_Mf2lb] - [spread a_Msn a_Md2] -
+    row vss [spread a_Mca a_Mcd] s_Mus s_Mun s_Mrl s_Mdn s_Mrs s_Mhd s_Mrn s_Mvr s_Mvk s_Mtk s_Mtc s_Mtl s_Ma1n s_Ma2n \
+        [spread s_Msw] s_Mhn s_Mla s_Mlb
     row vss [spread s_Cr] s_Ct
-    row vss [spread b_R1] [spread a_R3]
-    row vin - [spread b_M3 b_M4 a_Mtf2] - a_Mt1 a_Mcv a_Mck a_Mhv b_S2
+    row vss [spread b_R1] [spread a_R3] [spread s_Rr]
+    row vin - [spread b_M3 b_M4 a_Mtf2] - a_Mt1 a_Mcv a_Mck a_Msp b_S2
     row vin - [spread a_Mp2] -
     row vin - [spread a_Mtf3] -
     row vin - [spread a_Mpd a_Mpo] - [spread a_Mrep] [spread a_Mrc]
-    row vin s_Mup s_Mdp s_Mss s_Mhp s_Ma1p s_Ma2p a_Mkd a_Mkm s_Muv s_Mrp
+    row vin - [spread s_Mvp s_Mvo] - s_Mvt s_Mva s_Mvb s_Mup s_Mdp s_Mrf s_Mvs s_Mhp s_Ma1p s_Ma2p \
+        a_Mkd a_Mkm s_Muv s_Mrp
     row cs1 - [centroid a_Mi1a a_Mi1b] -
     row cs2 - [centroid a_Mf2a a_Mf2b] -
     row cs3 - [spread a_Mf3a a_Mf3b] -
-    row hr a_Mhs
-    row n1 a_Mhl
 }
 
 # GEOMETRY (um)

@@ -125,7 +125,11 @@ Vsup src 0 {{vdd}}
 Rsup src vin 0.1
 Vref refsrc 0 {VREF}
 Rref refsrc vref 10k
-X1 vin 0 vref vout ldo
+Vsel21 sel21 0 0
+Vsel22 sel22 0 0
+Vsel23 sel23 0 0
+Vsel24 sel24 0 0
+X1 vin 0 vref vout sel21 sel22 sel23 sel24 ldo
 Iload vout 0 {LIGHT_LOAD}
 {CONTROL.format("op" + chr(10) + chr(10).join(lines))}""")
     return {name: corner.echoed(text, f"{name}_op") for name in nets}
@@ -158,7 +162,7 @@ wrdata core_error.txt i(Vn1) i(Vn2) i(Vg)
 dc Vn1 0 {top} {NODE_STEP}
 wrdata core_n1.txt i(Vn1) i(Vn2)
 dc Vn2 0 {top} {NODE_STEP}
-wrdata core_n2.txt i(Vn2) i(Vg)
+wrdata core_n2.txt i(Vn2) i(Vg) i(Vn1)
 dc Vn2 0 {top} {NODE_STEP} Vg 0 {sweep_end(corner.vdd, GATE_STEP)} {GATE_STEP}
 wrdata core_stage3.txt i(Vg)
 alter Vn2 dc = 0
@@ -217,7 +221,8 @@ Xp vs g d ldo_pass
 def divider(corner):
     text = corner.run("model_divider", f"""
 Vo vo 0 1.2
-Xd vo fb 0 ldo_divider
+Vin vin 0 {{vdd}}
+Xd vo fb 0 vin 0 0 0 0 ldo_divider
 {CONTROL.format('''op
 let ratio = v(fb)/1.2
 let total = -1.2/i(Vo)
@@ -229,7 +234,8 @@ echo "total = $&total"''')}""")
     text = corner.run("model_divider_ac", f"""
 Vo vo 0 1.2
 Vf fb 0 {1.2 * ratio:.6f}
-Xd vo fb 0 ldo_divider
+Vin vin 0 {{vdd}}
+Xd vo fb 0 vin 0 0 0 0 ldo_divider
 {CONTROL.format(f'''op
 alter @Vo[acmag] = 1
 ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}
@@ -464,6 +470,9 @@ def parameters(corner):
     stage2_current = n1_sweep["i(vn2)"] - np.interp(op["n1"], n1_sweep["v-sweep"], n1_sweep["i(vn2)"])
     stage2 = curve(n1_sweep["v-sweep"], stage2_current)
     n2_load = curve(n2_sweep["v-sweep"], n2_sweep["i(vn2)"] - tanh_part(ff2, -1, error_op))
+    # integrator clamp: what it takes from n1 as n2 falls, against the working point
+    clamp = curve(n2_sweep["v-sweep"], n2_sweep["i(vn1)"] - np.interp(op["n2"], n2_sweep["v-sweep"],
+                                                                      n2_sweep["i(vn1)"]))
     # stage 3 sink over n2 and gate, against n2 = 0 at each gate voltage
     n2_axis, gate_axis = n2_sweep["v-sweep"], axis_to(vdd, GATE_STEP)
     sink = curves["stage3"]["i(vg)"]
@@ -503,7 +512,7 @@ def parameters(corner):
     scalars.update(WIRING)
     scalars.update(soft_start(corner))
     tables = {"n1_load": n1_load, "stage2": stage2, "n2_load": n2_load, "pull_up": pull_up,
-              "pass_cg": curve(gates, pass_cg)}
+              "pass_cg": curve(gates, pass_cg), "clamp": clamp}
     grids = {"pass": (("vsg", gates), ("vsd", drains), pass_table),
              "stage3": (("n2", n2_axis), ("gate", gate_axis), sink[:, :1] - sink)}
     return scalars, tables, grids
@@ -612,30 +621,44 @@ def error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
-def main():
+def step_figures(corner, params):
+    model = undershoot(*model_step(corner, params))
+    transistors = undershoot(*transistor_step(corner))
+    return [("undershoot_mv", model), ("transistor_undershoot_mv", transistors),
+            ("undershoot_error_pct", error_pct(model, transistors))]
+
+
+def powerup_figures(corner, params):
+    model_peak, model_ramp = powerup(*model_powerup(corner, params), corner.vdd)
+    transistor_peak, transistor_ramp = powerup(*transistor_powerup(corner), corner.vdd)
+    return [("powerup_peak_v", model_peak), ("transistor_powerup_peak_v", transistor_peak),
+            ("powerup_peak_error_pct", error_pct(model_peak, transistor_peak)),
+            ("ramp_us", model_ramp * 1e6), ("transistor_ramp_us", transistor_ramp * 1e6),
+            ("ramp_error_pct", error_pct(model_ramp, transistor_ramp))]
+
+
+# The load step and the power-up are separate benches, because the power-up rows hold at typical
+# only and the model's power-up run takes about as long as all the block simulations.
+COMPARISONS = {"step": step_figures, "powerup": powerup_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMPARISONS:
+        print(f"usage: characterise.py {{{'|'.join(COMPARISONS)}}}", file=sys.stderr)
+        return 2
     try:
         corner = Corner(os.environ)
         scalars, tables, grids = parameters(corner)
         params = os.path.join(corner.directory, "ldo_params.txt")
         write_parameters(params, corner, scalars, tables, grids)
-        model = undershoot(*model_step(corner, params))
-        transistors = undershoot(*transistor_step(corner))
-        model_peak, model_ramp = powerup(*model_powerup(corner, params), corner.vdd)
-        transistor_peak, transistor_ramp = powerup(*transistor_powerup(corner), corner.vdd)
+        figures = COMPARISONS[argv[1]](corner, params)
     except (CharacteriseError, measure.MeasureError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"undershoot_mv = {model:.6g}")
-    print(f"transistor_undershoot_mv = {transistors:.6g}")
-    print(f"undershoot_error_pct = {error_pct(model, transistors):.6g}")
-    print(f"powerup_peak_v = {model_peak:.6g}")
-    print(f"transistor_powerup_peak_v = {transistor_peak:.6g}")
-    print(f"powerup_peak_error_pct = {error_pct(model_peak, transistor_peak):.6g}")
-    print(f"ramp_us = {model_ramp * 1e6:.6g}")
-    print(f"transistor_ramp_us = {transistor_ramp * 1e6:.6g}")
-    print(f"ramp_error_pct = {error_pct(model_ramp, transistor_ramp):.6g}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -9,14 +9,15 @@ module ldo #(
     input  real vin,    // V
     input  real vref,   // V, open-circuit voltage of the reference
     input  real iload,  // A, drawn from vout
+    input  logic [24:21] sel,  // tap selects, as at the macro's pins
     output real vout    // V
 );
 
   // CURVES
   // Each node curve lies on its own uniform axis, held flat beyond its ends.
-  localparam int CURVES = 5;
+  localparam int CURVES = 6;
   localparam int POINTS = 512;
-  localparam int N1_LOAD = 0, STAGE2 = 1, N2_LOAD = 2, PULL_UP = 3, PASS_CG = 4;
+  localparam int N1_LOAD = 0, STAGE2 = 1, N2_LOAD = 2, PULL_UP = 3, PASS_CG = 4, CLAMP = 5;
   localparam int GRIDS = 2;
   localparam int GRID_POINTS = 64 * 256;
   localparam int PASS = 0, STAGE3 = 1;
@@ -257,6 +258,10 @@ module ldo #(
           "pass_cg_step":      axis(1, PASS_CG, value);
           "pass_cg_count":     axis(2, PASS_CG, value);
           "pass_cg":           point(PASS_CG, value);
+          "clamp_start":       axis(0, CLAMP, value);
+          "clamp_step":        axis(1, CLAMP, value);
+          "clamp_count":       axis(2, CLAMP, value);
+          "clamp":             point(CLAMP, value);
           "pass_vsg_start":    grid_axis(PASS, 0, value);
           "pass_vsg_step":     grid_axis(PASS, 1, value);
           "pass_vsg_count":    grid_axis(PASS, 2, value);
@@ -404,18 +409,31 @@ module ldo #(
     vrs = ramped || ramp > vr ? vr : ramp;
   endtask
 
+  // DIVIDER TAP
+  // Exactly one select picks its tap, in units of the forty above vss. Any other pattern,
+  // unknown bits included, is tap 20, where the divider was characterised.
+  function automatic real tap_units();
+    case (sel)
+      4'b0001: return 21.0;
+      4'b0010: return 22.0;
+      4'b0100: return 23.0;
+      4'b1000: return 24.0;
+      default: return 20.0;
+    endcase
+  endfunction
+
   // ONE STEP
   task automatic advance();
-    real error, pair, vsg, source, drain, current, conductance, capacitance, dvcap, dfb;
+    real error, pair, vsg, source, drain, current, conductance, capacitance, dvcap, dfb, lower, upper;
 
     soft_start();
     error = fb - vrs;
 
-    // stage 1 into n1, an integrator with its slew limit
+    // stage 1 into n1, an integrator with its slew limit, less what the clamp takes while stage 3 is starved
     pair = stage1(error);
     st1a += (0.5 * pair - st1a) * lag1a;
     st1b += (0.5 * pair - st1b) * lag1b;
-    current = st1a + st1b + at(N1_LOAD, n1);
+    current = st1a + st1b + at(N1_LOAD, n1) + at(CLAMP, n2);
     conductance = clip(-slope(N1_LOAD, n1), 0.0, 1.0);
     n1 = clip(n1 + dt * current / (c1 + dt * conductance), 0.0, vin);
 
@@ -438,7 +456,9 @@ module ldo #(
     gate = clip(gate + dt * current / (capacitance + dt * conductance), 0.0, vin);
 
     // pass device, with the drops of its source and drain lines
-    idiv = (vout - fb) / r_upper;
+    lower = (r_upper + r_lower) * tap_units() / 40.0;
+    upper = r_upper + r_lower - lower;
+    idiv = (vout - fb) / upper;
     repeat (4) begin
       source = vin - r_source * ipass;
       drain = vcap + r_cap * (ipass - iload - idiv) + r_drain * ipass;
@@ -450,7 +470,7 @@ module ldo #(
     dvcap = dt * icap / (cout + c_wire);
     vcap += dvcap;
     vout = vcap + r_cap * icap;
-    dfb = (c_bypass * dvcap + dt * ((vout - fb) / r_upper - fb / r_lower)) / (c_bypass + c_tap + c_fb_core);
+    dfb = (c_bypass * dvcap + dt * ((vout - fb) / upper - fb / lower)) / (c_bypass + c_tap + c_fb_core);
     fb += dfb;
 
     // reference pin behind its source resistance, kicked by fb through the input pairs

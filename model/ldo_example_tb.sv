@@ -13,7 +13,7 @@ module ldo_example_tb;
 
   // The parameter file is looked up from the directory the simulator runs in, so run from the
   // repository's top or give +ldo_params=FILE.
-  ldo #(.PARAMS("model/ldo_params_tt.txt")) dut (.vin(vin), .vref(vref), .iload(iload), .vout(vout));
+  ldo #(.PARAMS("model/ldo_params_tt.txt")) dut (.vin(vin), .vref(vref), .iload(iload), .sel(4'b0000), .vout(vout));
 
   // CHECKS
   task automatic hold(input int ns, input real low, input real high, input string what);

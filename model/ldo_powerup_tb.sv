@@ -12,7 +12,7 @@ module ldo_powerup_tb;
   string out;
   int fd;
 
-  ldo dut (.vin(vin), .vref(vref), .iload(iload), .vout(vout));
+  ldo dut (.vin(vin), .vref(vref), .iload(iload), .sel(4'b0000), .vout(vout));
 
   // The supply and the load act half a model step off the model's own steps, so that the order of
   // events cannot change a result. Each row carries the time of the model step just taken.

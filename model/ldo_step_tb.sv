@@ -8,7 +8,7 @@ module ldo_step_tb;
   string out;
   int fd;
 
-  ldo dut (.vin(vin), .vref(vref), .iload(iload), .vout(vout));
+  ldo dut (.vin(vin), .vref(vref), .iload(iload), .sel(4'b0000), .vout(vout));
 
   // LOAD
   // 0.1 to 5 mA at 2 us and back at 7 us, 100 ns edges, as in the load-step deck

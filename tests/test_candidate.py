@@ -125,6 +125,17 @@ def test_wiring_on_the_amplifier_nodes(tmp_path, soft_start):
     assert capacitance[0, index] == pytest.approx(-0.5e-15)
 
 
+def test_divider_wiring_adds_to_fb(tmp_path):
+    # The divider's capacitance on fb counts; its capacitance between other nets does not.
+    path, cells = wiring_case(tmp_path, False)
+    before = candidate.Wiring(str(path), cells).total("fb")
+    path.write_text(path.read_text() + ".subckt ldo_divider vout fb vss vin\nC1 fb vss 10f\nC2 fb vout 3f\n"
+                    "C3 t21 vout 4f\n.ends\n")
+    wiring = candidate.Wiring(str(path), cells)
+    assert wiring.total("fb") == pytest.approx(before + 13e-15)
+    assert wiring.capacitors[("", "fb")] >= 13e-15
+
+
 def test_garbled_wiring_fails(tmp_path):
     path, cells = wiring_case(tmp_path, False)
     path.write_text(path.read_text().replace("0.5f", "half"))
@@ -169,8 +180,8 @@ def test_gate_load_that_sinks_or_lacks_a_device_fails(tmp_path):
 
 
 def amplifier_case(path, digest, **changes):
-    values = {"n1_floor": 0.34, "n1_ceiling": 0.7, "stage1_tail": 4.8e-7, "unit_stage2": 1e-6, "unit_ff2": 1e-6,
-              "unit_ff3": 1.01e-6, **changes}
+    values = {"n1_floor": 0.34, "n1_ceiling": 0.7, "stage1_tail": 4.8e-7, "clamp_share": 1.5e-7, "unit_stage2": 1e-6,
+              "unit_ff2": 1e-6, "unit_ff3": 1.01e-6, **changes}
     rows = [[name, str(value)] for name, value in values.items() if value is not None] + [["cells", digest]]
     gmid.write_csv(str(path), candidate.AMPLIFIER_COLUMNS, rows)
 
@@ -185,6 +196,7 @@ def test_amplifier_run_reads_its_figures(tmp_path):
 @pytest.mark.parametrize("digest, changes, message", [
     ("other", {}, "other cells"),
     ("abc", {"unit_ff2": None}, "unit_ff2"),
+    ("abc", {"clamp_share": None}, "clamp_share"),
     ("abc", {"stage1_tail": "lots"}, "stage1_tail"),
     ("abc", {"n1_floor": 0.8}, "floor"),
 ])

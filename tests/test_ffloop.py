@@ -289,6 +289,7 @@ def frozen_gate_circuit(cout, pass_current):
     return ffloop.StepCircuit(
         vin=1.8, cout=cout, esr=0.0, upper=1e30, lower=1e30, bypass=0.0, tap=1e-12,
         tail1=1e-6, gm1=0.0, transcap1=0.0, r1=1e6, c1=1e-12, n1_quiescent=0.7, n1_floor=0.0, n1_ceiling=1.8,
+        clamp_share=0.0, clamp_sense=1.0, clamp_gain=0.0,
         stage2_axis=axis, stage2_drain=drains, stage2_current=np.array([zeros, zeros]), n2_quiescent=0.6,
         diode_axis=axis, diode_current=zeros, c2=1e-12, n2_conductance=0.0, tail_ff2=1e-5, gmf2=0.0,
         stage3_axis=axis, stage3_drain=drains, stage3_current=np.array([zeros, zeros]), tail_ff3=4e-5,
@@ -314,3 +315,16 @@ def test_step_charge_balance_with_a_frozen_gate():
     held = ffloop.STEP_END - ffloop.STEP_DOWN_AT - ffloop.STEP_EDGE / 2
     assert heavy.undershoot_mv == pytest.approx(0.0, abs=1e-6)
     assert heavy.overshoot_mv == pytest.approx(1e3 * swing * held / cout, rel=2e-3)
+
+
+def test_clamp_steals_only_the_shortfall_from_n1():
+    # The n2 diode carries 0.1 uA at any n2. Its copy of twice that against a share of 0.5 uA
+    # falls 0.3 uA short, and four times the shortfall leaves n1. A share under the copy steals nothing.
+    circuit = frozen_gate_circuit(1e-9, ffloop.STEP_LOW)
+    circuit.diode_current = np.full_like(circuit.diode_axis, 1e-7)
+    circuit.clamp_sense, circuit.clamp_gain = 2.0, 4.0
+    state = [0.7, 0.6, 1.1, ffloop.VOUT, ffloop.VOUT / 2] + [0.0] * 6
+    for share, steal in ((5e-7, 1.2e-6), (1e-7, 0.0)):
+        circuit.clamp_share = share
+        model = ffloop._Model(circuit, 1.1)
+        assert model.derivatives(state, ffloop.STEP_LOW)[0] * circuit.c1 == pytest.approx(-steal, abs=1e-12)

@@ -82,6 +82,7 @@ TABLES = {
     "powerup_slow": ("powerup_slow.txt", "time v(src) v(vout)"),
     "loadstep": ("loadstep.txt", "time v(vout)"),
     "brownout": ("brownout.txt", "time v(src) v(vout)"),
+    "softstart": ("softstart.txt", "time v(vref) vrs"),
 }
 
 
@@ -226,6 +227,44 @@ def test_powerup_benches_refuse_each_others_ramp(tmp_path, bench, filename, othe
     figures, failures = figures_of(bench, tmp_path)
     assert "startup_us" not in figures and failures
     assert figures["vout_peak_v"] == pytest.approx(1.45, abs=1e-6)
+
+
+# SOFT-START
+
+def soft_start_table(directory, start=4e-6, ramp=7e-6, vref=0.59, error=50e-6, blip=False, stop=40e-6):
+    """vrs held at 0 V until `start`, then a straight ramp to vref over `ramp`, ending `error` V off
+    vref. With blip, vrs also passes 0.2 V for a moment at 1.5 us."""
+    time = np.linspace(0, stop, round(stop / 10e-9) + 1)
+    vrs = np.interp(time, [0, start, start + ramp, stop], [0, 0, vref + error, vref + error])
+    if blip:
+        vrs = np.maximum(vrs, np.interp(time, [1e-6, 1.5e-6, 2e-6], [0, 0.2, 0]))
+    write_table(directory / "softstart.txt", {"time": time, "v(vref)": np.full_like(time, vref), "vrs": vrs})
+
+
+@pytest.mark.parametrize("start, ramp, error", [(4e-6, 7e-6, 50e-6), (2e-6, 14e-6, -80e-6)])
+def test_soft_start_of_a_known_ramp(tmp_path, start, ramp, error):
+    soft_start_table(tmp_path, start, ramp, error=error)
+    figures, failures = figures_of("softstart", tmp_path)
+    assert failures == []
+    # 10% of vref is reached a tenth of the way up the ramp
+    assert figures["start_us"] == pytest.approx((start + 0.1 * ramp) * 1e6, abs=0.02)
+    assert figures["ramp_us"] == pytest.approx(ramp * 1e6, abs=0.02)
+    assert figures["vrs_error_uv"] == pytest.approx(error * 1e6, abs=0.01)
+
+
+def test_soft_start_counts_from_the_last_rise(tmp_path):
+    soft_start_table(tmp_path, blip=True)
+    figures, failures = figures_of("softstart", tmp_path)
+    assert failures == []
+    assert figures["start_us"] == pytest.approx(4.7, abs=0.02)
+    assert figures["ramp_us"] == pytest.approx(7.0, abs=0.02)
+
+
+@pytest.mark.parametrize("change", [{"vref": 0.0}, {"ramp": 50e-6}, {"start": 38e-6}])
+def test_soft_start_that_does_not_reach_vref_fails(tmp_path, change):
+    soft_start_table(tmp_path, **change)
+    figures, failures = figures_of("softstart", tmp_path)
+    assert "ramp_us" not in figures and "vrs_error_uv" not in figures and failures
 
 
 # REGULATION
@@ -473,6 +512,29 @@ def test_brownout_soft_start_from_the_deep_dip(tmp_path):
     assert figures["deep_settle_us"] == pytest.approx(20 * (1.185 - 0.012) / 1.185, abs=2e-3)
 
 
+def test_brownout_restart_after_a_soft_start(tmp_path):
+    brownout_table(tmp_path, 0.05, 0.5e-6, deep_peak=-0.01, deep_rise=20e-6)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert failures == []
+    # VOUT rises from 0 V at 34 us to 1.185 V at 54 us and enters the band at 1.164 V
+    assert figures["deep_restart_us"] == pytest.approx(20 * 1.164 / 1.185, abs=2e-3)
+
+
+def test_brownout_restart_takes_the_last_entry_from_above(tmp_path):
+    brownout_table(tmp_path, 0.05, 0.5e-6, deep_peak=0.15, deep_fall=2e-6)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert failures == []
+    # up to 1.345 V at 38 us, then down through 1.236 V on the way to 1.185 V at 40 us
+    assert figures["deep_restart_us"] == pytest.approx(4 + 2 * (1.345 - 1.236) / (1.345 - 1.185), abs=2e-3)
+
+
+def test_brownout_restart_fails_when_vout_ends_out_of_band(tmp_path):
+    brownout_table(tmp_path, 0.05, 0.5e-6, deep_peak=-0.01, deep_rise=40e-6)
+    figures, failures = figures_of("brownout", tmp_path)
+    assert "deep_restart_us" not in figures and failures
+    assert figures["peak_mv"] == pytest.approx(50.0, abs=0.5)
+
+
 def test_brownout_ringing_after_the_deep_dip_has_no_deep_settling(tmp_path):
     brownout_table(tmp_path, 0.15, 1e-6)
     table = measure.read_table(tmp_path / "brownout.txt")
@@ -702,3 +764,83 @@ def test_slow_powerup_fails_on_a_short_run(tmp_path):
 def test_slow_powerup_fails_without_its_table(tmp_path):
     figures, failures = figures_of("powerup_slow", tmp_path)
     assert figures == {} and failures
+
+
+# TAP NOTCHES
+
+NOTCH_EDGES = [2e-6, 7e-6, 12e-6, 17e-6, 22e-6, 27e-6, 32e-6, 37e-6]
+NOTCH_SEQUENCE = [20, 21, 22, 23, 24, 23, 22, 21, 20]
+
+
+def level(tap):
+    return 0.6 * 40 / tap
+
+
+def notch_tables(directory, loads=("0u", "10u", "200u"), stop=42e-6, features=(), stuck=None):
+    """VOUT moves to each level along a 100 ns ramp from each edge. features are (load, start,
+    stop, offset) pieces added to VOUT. The select of tap `stuck` stays low."""
+    time = np.linspace(0, stop, round(stop / 10e-9) + 1)
+    points, selects = [(0.0, level(20))], {}
+    for edge, tap, previous in zip(NOTCH_EDGES, NOTCH_SEQUENCE[1:], NOTCH_SEQUENCE):
+        points += [(edge, level(previous)), (edge + 100e-9, level(tap))]
+    points.append((stop, level(20)))
+    for tap in (21, 22, 23, 24):
+        high = np.zeros_like(time)
+        if tap != stuck:
+            for edge, entered, end in zip(NOTCH_EDGES, NOTCH_SEQUENCE[1:], NOTCH_EDGES[1:] + [42e-6]):
+                if entered == tap:
+                    high[(time >= edge + 10e-9) & (time <= end)] = 1.8
+        selects[f"v(sel{tap})"] = high
+    for load in loads:
+        vout = np.interp(time, *zip(*points))
+        for where, start, end, offset in features:
+            if where == load:
+                vout = vout + np.where((time >= start) & (time <= end), offset, 0.0)
+        write_table(directory / f"notch_{load}.txt", {"time": time, "v(vout)": vout, **selects})
+
+
+def test_notch_of_ideal_steps_reads_zero(tmp_path):
+    notch_tables(tmp_path)
+    figures, failures = figures_of("notch", tmp_path)
+    assert failures == []
+    assert figures["undershoot_pct"] == pytest.approx(0.0, abs=1e-5)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-5)
+    assert figures["end_error_pct"] == pytest.approx(0.0, abs=1e-5)
+    assert figures["rise_peak_v"] == pytest.approx(1.2, abs=1e-5)
+    assert figures["n4_10u_end_v"] == pytest.approx(1.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("down, up", [(0.02, 0.01), (0.01, 0.02)])
+def test_notch_undershoot_is_the_worst_under_the_lower_level(tmp_path, down, up):
+    # Notch 2 enters tap 22 from 21, notch 6 enters tap 22 from 23, whose level is the lower.
+    notch_tables(tmp_path, features=[("200u", 9e-6, 10e-6, -down * level(22)),
+                                     ("10u", 29e-6, 30e-6, -level(22) + (1 - up) * level(23))])
+    figures, failures = figures_of("notch", tmp_path)
+    assert failures == []
+    assert figures["undershoot_pct"] == pytest.approx(max(down, up) * 100, abs=1e-6)
+    assert figures["n2_200u_under_pct"] == pytest.approx(down * 100, abs=1e-6)
+    assert figures["n6_10u_under_pct"] == pytest.approx(up * 100, abs=1e-6)
+
+
+def test_notch_overshoot_rise_peak_and_end_error(tmp_path):
+    # 12 mV over 1.2 V in the last notch, on the way up; 20 mV over 1.0 V at the end of notch 4.
+    notch_tables(tmp_path, features=[("0u", 38e-6, 39e-6, 0.012), ("0u", 21.6e-6, 22e-6, 0.02)])
+    figures, failures = figures_of("notch", tmp_path)
+    assert failures == []
+    assert figures["overshoot_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["rise_peak_v"] == pytest.approx(1.212, abs=1e-7)
+    assert figures["end_error_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["n4_0u_end_v"] == pytest.approx(1.02, abs=1e-7)
+
+
+@pytest.mark.parametrize("fault", ["missing load", "stuck select", "short run"])
+def test_notch_fails_on_a_missing_or_garbled_run(tmp_path, fault):
+    if fault == "missing load":
+        notch_tables(tmp_path, loads=("0u", "200u"))
+    elif fault == "stuck select":
+        notch_tables(tmp_path, stuck=23)
+    else:
+        notch_tables(tmp_path, stop=40e-6)
+    figures, failures = figures_of("notch", tmp_path)
+    assert failures
+    assert "undershoot_pct" not in figures and "end_error_pct" not in figures

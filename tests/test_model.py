@@ -89,6 +89,7 @@ def parameter_lines(scalars):
         "n2_load": N2_G * (BASE["n2_op"] - AXIS),
         "pull_up": PULL_UP_G * AXIS,
         "pass_cg": np.full(len(AXIS), PASS_CG),
+        "clamp": np.zeros(len(AXIS)),
     }
     for name, values in curves.items():
         lines += [f"{name}_start 0", f"{name}_step 0.1", f"{name}_count {len(AXIS)}"]
@@ -194,12 +195,12 @@ def drive(drive_binary):
     directory, binary = drive_binary
     vvp = tool("vvp")
 
-    def simulate(name, params, rows, stop_ns):
+    def simulate(name, params, rows, stop_ns, select=0):
         stimulus = directory / f"{name}.drive"
         stimulus.write_text("".join(f"{t} {vin!r} {vref!r} {load!r}\n" for t, vin, vref, load in rows))
         out = directory / f"{name}.txt"
         status, text = run([vvp, "-n", binary, f"+ldo_params={params}", f"+drive={stimulus}", f"+out={out}",
-                            f"+stop_ns={stop_ns}"])
+                            f"+stop_ns={stop_ns}", f"+sel={select}"])
         assert status == 0 and "FATAL" not in text, text
         table = measure.read_table(out)
         measure.rising(name, table["time"])
@@ -268,6 +269,16 @@ def test_reference_step_moves_vout_by_the_divider_ratio(drive):
     after = measure.time_mean(time, vout, 3.0e-6, 3.5e-6)
     assert after - before == pytest.approx(0.010 / divider_ratio(scalars), rel=0.02)
     assert np.ptp(vout[time >= 3.0e-6]) < 0.2e-3
+
+
+@pytest.mark.parametrize("select, units", [(0b0001, 21), (0b1000, 24), (0b0000, 20), (0b0011, 20), (0b1111, 20)])
+def test_tap_select_sets_vout(drive, select, units):
+    # Exactly one select moves fb to its tap, units of forty above vss; any other pattern is tap 20.
+    # The pass device cannot sink, so VOUT falls to a lower tap's level through the divider and load.
+    rows = [(0, VIN, VREF, LIGHT)]
+    table = drive(f"tap_{select}", TYPICAL, rows, 8000, select)
+    vout = measure.time_mean(table["time"], table["vout"], 7.5e-6, 8.0e-6)
+    assert vout == pytest.approx(VREF * 40 / units, rel=0.005)
 
 
 @pytest.mark.parametrize("path", ["stage1", "ff2", "ff3"])

@@ -162,7 +162,7 @@ class Design:
 
 ERRAMP_DEVICES = ["xmt1", "xmi1a", "xmi1b", "xml1a", "xml1b", "xmp2", "xm2", "xmd2", "xmtf2", "xmf2a", "xmf2b",
                   "xmf2la", "xmf2lb", "xm3", "xr3", "xmrep", "xmtf3", "xmf3a", "xmf3b", "xmna", "xmnao", "xmnb",
-                  "xmnbo", "xmpd", "xmpo"]
+                  "xmnbo", "xmpd", "xmpo", "xmsn", "xmsp", "xmcd", "xmca"]
 
 # pbias units and the node each group feeds
 TAIL_NODES = {"stage2": "n2", "ff2": "cs2", "ff3": "cs3"}
@@ -197,6 +197,8 @@ class Cells:
             raise CellError("the two halves of the ff3 fold have different ratios")
         self.mirror_ratio = ((self.width("xm3") / self.erramp["xm3"]["l"])
                              / (self.width("xmd2") / self.erramp["xmd2"]["l"]))
+        self.clamp_sense = self.aspect("xmsn") / self.aspect("xmd2")
+        self.clamp_gain = self.aspect("xmca") / self.aspect("xmcd")
 
     def _read_tails(self):
         """Tail units counted by the node they feed, so that a tail drawn as several instances adds up."""
@@ -273,6 +275,9 @@ class Cells:
 
     def length(self, name):
         return self.erramp[name]["l"]
+
+    def aspect(self, name):
+        return self.width(name) / self.length(name)
 
     def kind(self, name):
         return self.erramp[name]["model"]
@@ -502,7 +507,7 @@ class GateLoadTable:
 
 # AMPLIFIER RUN
 # ldo_erramp with its bias, fb swept 150 mV either side of vref and the gate held. The extremes of n1
-# are the window that the floor and the ceiling keep, however they are built, and the tails at
+# are the window that the floor and the integrator clamp keep, however they are built, and the tails at
 # fb = vref give the bias currents.
 
 FB_SPAN = 0.15
@@ -512,7 +517,7 @@ OPEN_PORT = "1g"  # Ohm to vss on a port that the run does not drive
 PORT_NODES = {"vin": "vin", "vss": "0", "vref": "vref", "vrs": "vref", "fb": "fb", "gate": "gate",
               "pbias": "pbias", "nbias": "nbias"}
 AMPLIFIER_COLUMNS = ["quantity", "value"]
-AMPLIFIER_QUANTITIES = ["n1_floor", "n1_ceiling", "stage1_tail"] + [f"unit_{role}" for role in TAIL_NODES]
+AMPLIFIER_QUANTITIES = ["n1_floor", "n1_ceiling", "stage1_tail", "clamp_share"] + [f"unit_{role}" for role in TAIL_NODES]
 
 
 def amplifier_path(folder, corner_name):
@@ -532,8 +537,8 @@ def instance(name, cell, path):
 def amplifier_deck(cells, corner_name):
     bias, bias_opens = instance("Xbias", "ldo_bias", cells.paths["ldo_bias"])
     amplifier, amplifier_opens = instance("Xamp", "ldo_erramp", cells.paths["ldo_erramp"])
-    tails = ["xmt1"] + [name for role in TAIL_NODES for name in cells.tails[role]]
-    vectors = ["v(xamp.n1)"] + [device_probe(f"xamp.{name}", cells.kind(name), "id") for name in tails]
+    probed = ["xmt1", "xmsp"] + [name for role in TAIL_NODES for name in cells.tails[role]]
+    vectors = ["v(xamp.n1)"] + [device_probe(f"xamp.{name}", cells.kind(name), "id") for name in probed]
     lines = [f"* n1 window and bias of ldo_erramp at {corner_name}", corners.header(corner_name)]
     lines += [open(cells.paths[cell]).read() for cell in ("ldo_bias", "ldo_erramp")]
     lines += ["Vin vin 0 {vdd}", f"Vref vref 0 {VREF:g}", f"Vfb fb 0 {VREF:g}", f"Vgate vin gate {GATE_HOLD:g}"]
@@ -557,7 +562,8 @@ def build_amplifier(folder, cells, corner_name):
         return abs(float(sweep[device_probe(f"xamp.{name}", cells.kind(name), "id")][balanced]))
 
     n1 = sweep["v(xamp.n1)"]
-    values = {"n1_floor": float(n1.min()), "n1_ceiling": float(n1.max()), "stage1_tail": current("xmt1")}
+    values = {"n1_floor": float(n1.min()), "n1_ceiling": float(n1.max()), "stage1_tail": current("xmt1"),
+              "clamp_share": current("xmsp")}
     for role, group in cells.tails.items():
         values[f"unit_{role}"] = sum(current(name) for name in group) / cells.units[role]
     rows = [[name, f"{values[name]:.6g}"] for name in AMPLIFIER_QUANTITIES] + [["cells", cells.digest()]]
@@ -619,14 +625,17 @@ class Wiring:
         self.path = path
         names = self._names(cells)
         self.capacitors = {}
-        inside = False
+        # The divider's own wiring on fb (its tap switches and their route) loads the amplifier's
+        # input beside the core's. Its other nets are taken as AC ground, vout among them.
+        divider = {"fb": "fb"}
+        cell = None
         for words in cell_lines(path):
             if words[0].lower() == ".subckt":
-                inside = len(words) > 1 and words[1].lower() == "ldo_core"
+                cell = words[1].lower() if len(words) > 1 else None
                 continue
             if words[0].lower().startswith(".ends"):
-                inside = False
-            if not inside or not words[0].lower().startswith("c"):
+                cell = None
+            if cell not in ("ldo_core", "ldo_divider") or not words[0].lower().startswith("c"):
                 continue
             if len(words) < 4:
                 raise CellError(f"{path}: unparsed capacitor {' '.join(words)}")
@@ -634,10 +643,11 @@ class Wiring:
                 value = spice_number(words[3])
             except ValueError:
                 raise CellError(f"{path}: unparsed capacitor {' '.join(words)}") from None
-            ends = tuple(sorted(names(word.lower()) or "" for word in words[1:3]))
+            name = names if cell == "ldo_core" else divider.get
+            ends = tuple(sorted(name(word.lower()) or "" for word in words[1:3]))
             if ends[0] != ends[1]:
                 self.capacitors[ends] = self.capacitors.get(ends, 0.0) + value
-        if not self.capacitors:
+        if not any(self.capacitors):
             raise CellError(f"{path} holds no wiring capacitance of ldo_core")
 
     @staticmethod
@@ -1093,6 +1103,7 @@ def figures(bias):
         p1=g1 / (2 * math.pi * bias.c1), p2=g2 / (2 * math.pi * bias.c2), p3=g3 / (2 * math.pi * cg), c1=bias.c1,
         c2=bias.c2, r1=1 / g1, g2=g2, n1=bias.n1, n2=bias.n2, gbw1=gbw1, mirror_pole=bias.mirror_pole,
         fold_pole=bias.fold_pole, n1_floor=window["n1_floor"], n1_ceiling=window["n1_ceiling"],
+        clamp_share=window["clamp_share"],
         lag_zero=ffloop.diode_lag_zero(gbw1, stage2.gm, mirror_ratio, bias.cells.fold_ratio, bias.ff3.gm, ff2.gm),
         stage1_zero=stage1.gm / (2 * math.pi * stage1_transcap) if stage1_transcap else math.inf,
         divider_zero=divider_zero, divider_pole=divider_pole, tap=tap, bypass=bypass, leg=bias.leg,
@@ -1293,6 +1304,7 @@ def step_circuit(cells, design, corner):
         upper=values["leg"], lower=values["leg"], bypass=values["bypass"], tap=values["tap"],
         tail1=values["tail1"], gm1=values["gm1"], transcap1=values["transcap1"], r1=values["r1"], c1=values["c1"],
         n1_quiescent=values["n1"], n1_floor=values["n1_floor"], n1_ceiling=values["n1_ceiling"],
+        clamp_share=values["clamp_share"], clamp_sense=cells.clamp_sense, clamp_gain=cells.clamp_gain,
         stage2_axis=axis, stage2_drain=stage2_drain, stage2_current=stage2_current, n2_quiescent=values["n2"],
         diode_axis=axis, diode_current=diode_current, c2=values["c2"], n2_conductance=values["n2_conductance"],
         tail_ff2=values["tail_ff2"], gmf2=values["gmf2"],

@@ -15,11 +15,10 @@ CONFIGS = ("signoff/ldo.limits.toml", "signoff/ldo.toml", "signoff/ldo_core.toml
 SOURCES = {
     "bias": "schematic (ldo_bias alone)",
     "core": "extracted (ldo_core alone)",
-    "softstart": "extracted (ldo_core alone)",
     "model.undershoot_mv": "model, parameters from the extracted core",
     "model.undershoot_error_pct": "model against extracted core",
-    "model.powerup_peak_error_pct": "model against extracted core",
-    "model.ramp_error_pct": "model against extracted core",
+    "model_powerup.powerup_peak_error_pct": "model against extracted core",
+    "model_powerup.ramp_error_pct": "model against extracted core",
 }
 DEFAULT_SOURCE = "extracted core"
 

@@ -374,8 +374,12 @@ class StepCircuit:
     r1: float
     c1: float
     n1_quiescent: float
-    n1_floor: float  # n1 window, as held by the floor and the ceiling
+    n1_floor: float  # n1 window, as held by the floor and the clamp
     n1_ceiling: float
+    # integrator clamp: the n2 diode's copy against a share, the shortfall mirrored out of n1
+    clamp_share: float
+    clamp_sense: float  # copy over the n2 diode
+    clamp_gain: float  # n1 steal over the shortfall
     # n2, loaded by the diode, fed by stage 2 and ff2
     stage2_axis: np.ndarray  # n1 voltage
     stage2_drain: np.ndarray  # n2 voltage
@@ -553,7 +557,9 @@ class _Model:
         stage1 = 0.5 * self.tail1 * math.tanh(self.gm1 * sensed / self.tail1)
         d_stage1 = self.lag(stage1, stage1_mirrored, input_rate)
         stage1_mirrored = stage1_mirrored if input_rate else stage1
-        d_n1 = (stage1 + stage1_mirrored - self.transcap1 * d_error - (n1 - self.n1_quiescent) / self.r1) / self.c1
+        shortfall = max(self.clamp_share - self.clamp_sense * self.diode(n2), 0.0)
+        d_n1 = (stage1 + stage1_mirrored - self.transcap1 * d_error - (n1 - self.n1_quiescent) / self.r1
+                - self.clamp_gain * shortfall) / self.c1
 
         # n2, with half of ff2 through its mirror
         ff2 = 0.5 * self.tail_ff2 * math.tanh(self.gmf2 * sensed / self.tail_ff2)

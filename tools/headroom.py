@@ -37,7 +37,9 @@ def deck(corner, load, devices, vdd=None, temp=None):
     lines = [f"* headroom {corner} {load}", corners.header(corner, vdd, temp)]
     for cell in CELLS:
         lines.append(open(os.path.join(ROOT, "cells", cell + ".spice")).read())
-    lines += ["Vin vin 0 {vdd}", "Vref vr 0 0.6", "Rref vr vref 10k", "X1 vin 0 vref vout ldo",
+    lines += ["Vin vin 0 {vdd}", "Vref vr 0 0.6", "Rref vr vref 10k",
+              "Vsel21 sel21 0 0", "Vsel22 sel22 0 0", "Vsel23 sel23 0 0", "Vsel24 sel24 0 0",
+              "X1 vin 0 vref vout sel21 sel22 sel23 sel24 ldo",
               f"Iload vout 0 {load}", ".control", "set num_threads=1", "op"]
     lines.append('echo "vout = $&v(vout)"')
     for name, model in devices:

@@ -35,7 +35,7 @@ def load_lines(index, iload, gate):
             f"Xpass{index} vins{index} {gate} voutp{index} ldo_pass",
             f"Rdrain{index} voutp{index} vout{index} {ffloop.DRAIN_LINE:g}",
             f"Rload{index} vout{index} 0 {ffloop.VOUT / iload:g}",
-            f"Xdiv{index} vout{index} fb{index} 0 ldo_divider",
+            f"Xdiv{index} vout{index} fb{index} 0 vin 0 0 0 0 ldo_divider",
             f"Rcap{index} vout{index} voutc{index} {candidate.OUTPUT_WIRE_RESISTANCE:g}",
             f"Ccap{index} voutc{index} 0 {candidate.OUTPUT_WIRE:g}",
             f"Xcout{index} voutc{index} 0 ldo_cout"]

@@ -17,8 +17,7 @@ import measure  # noqa: E402
 CONFIG = "tools/plots.toml"
 RUNS = os.path.join(ROOT, "build/signoff")
 OUT = os.path.join(ROOT, "doc/plots")
-NETLISTS = ("ldo_core as its extracted layout (capacitance only), ldo_pass, ldo_divider and ldo_cout "
-            "as schematics with estimated wire loads")
+NETLISTS = "ldo_core, ldo_pass, ldo_divider and ldo_cout each as its extracted layout (capacitance only)"
 
 SIZE = (6.4, 4.0)
 DPI = 100

@@ -9,9 +9,11 @@ module ldo_drive_tb;
   real table_time[ROWS], table_vin[ROWS], table_vref[ROWS], table_load[ROWS];
   int  rows;
   int  stop_ns;
+  int  select;  // +sel=, the four tap selects as one number, sel21 the lowest bit
+  logic [24:21] sel;
   string drive, out;
 
-  ldo dut (.vin(vin), .vref(vref), .iload(iload), .vout(vout));
+  ldo dut (.vin(vin), .vref(vref), .iload(iload), .sel(sel), .vout(vout));
 
   // DRIVE TABLE
   task automatic read_drive(input string path);
@@ -73,6 +75,8 @@ module ldo_drive_tb;
     if (!$value$plusargs("drive=%s", drive)) $fatal(1, "ldo_drive_tb: +drive= is not given");
     if (!$value$plusargs("out=%s", out)) $fatal(1, "ldo_drive_tb: +out= is not given");
     if (!$value$plusargs("stop_ns=%d", stop_ns)) $fatal(1, "ldo_drive_tb: +stop_ns= is not given");
+    if (!$value$plusargs("sel=%d", select)) select = 0;
+    sel = select[3:0];
     read_drive(drive);
     fd = $fopen(out, "w");
     if (fd == 0) $fatal(1, "ldo_drive_tb: cannot write %0s", out);

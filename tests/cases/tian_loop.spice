@@ -1,7 +1,7 @@
 * T(s) = gm R1 / (1 + s R1 C1) / (1 + s R2 C2) * 0.5 / (1 + s 30k 100f) with gm R1 = 1000
 * crosses over at 7.27 MHz with 39.9 degrees of margin. The output is an ideal source,
 * so the bench load does not enter T.
-.subckt ldo_open vin vss vref vout fbtap fbin
+.subckt ldo_open vin vss vref vout fbtap fbin sel21 sel22 sel23 sel24
 G1 n1 vss fbin vref 1m
 R1 n1 vss 1meg
 C1 n1 vss 8p

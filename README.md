@@ -4,7 +4,7 @@ gatefeed_ldo is a capacitor-less low-dropout regulator on SKY130 that supplies 1
 
 The error amplifier has three stages and no compensation capacitor. A PMOS-input five-transistor first stage gives the DC gain, and two common-source stages follow it. Two feed-forward transconductors take the same inputs. ff2 injects into the second stage output, and ff3, folded through current mirrors, drives the pass-device gate directly. The fast ff3 path sets the crossover and the main path takes over below it, so the loop answers a load step within a few ns while keeping its DC accuracy.
 
-The gate is loaded by a resistor and a one-finger replica of the pass device, so that the crossover moves less than the pass device's gm does. A cascode gated by the reference takes the replica's drain, which keeps the replica in step with the pass device at 1.62 V, where DIBL would otherwise double its current. A floor and a ceiling on the first stage's output keep the main path from winding far from its working point, so the regulator lets go of the gate within about 1.5 us when the supply comes back after a brown-out.
+The gate is loaded by a resistor and a one-finger replica of the pass device, so that the crossover moves less than the pass device's gm does. A cascode gated by the reference takes the replica's drain, which keeps the replica in step with the pass device at 1.62 V, where DIBL would otherwise double its current. A floor on the first stage's output keeps the main path from winding down in dropout, so the regulator lets go of the gate within about 1.5 us when the supply comes back after a brown-out. An integrator clamp stops the first stage from raising its output while the last stage carries less than a share of its light-load current, a share taken from the bias. Without it, a few mV of winding after a load release turned the last stage off, and VOUT dipped up to 102 mV under its final value.
 
 A soft-start cell holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the 0.6 V reference, so VOUT comes up along a ramp instead of following the supply. An undervoltage detector re-arms the ramp when the supply falls below about 1.1 V, where the bias can no longer run, and a dropout flag (port dropout of ldo_core) marks a brown-out below the regulation point that has lasted longer than a load-step recovery, once the first stage's floor clamp carries more than 40% of its tail (it misses a dip to 1.25 V at ss_cold, where that tail has lost its headroom).
 
@@ -23,7 +23,8 @@ A soft-start cell holds the amplifier's reference (vrs) at zero until the bias r
     │                 └──────────────┘                │            │
     └─────────────────────────────────────────────── fb           VSS
 
-    Every block is drawn; the macro ldo places them and has the pins VIN, VSS, VREF, VOUT.
+    Every block is drawn; the macro ldo places them and has the pins VIN, VSS, VREF, VOUT
+    and SEL21 to SEL24, which switch the divider's tap (fb) from 20 to 21, 22, 23 or 24 units.
 ```
 
 ldo_bias, ldo_softstart and ldo_erramp together form ldo_core, drawn in Magic from the kit's device generators (layout/ldo_core.tcl) with a common-centroid input pair. ldo_erramp takes vrs from ldo_softstart on its stage 1, ff2 and ff3 inputs. Every block is drawn, each by its own Magic Tcl script from the kit's device generators:
@@ -32,11 +33,11 @@ ldo_bias, ldo_softstart and ldo_erramp together form ldo_core, drawn in Magic fr
 |---|---|
 | ldo_core | bias, soft-start and error amplifier in rows of drawn units, 145.5 x 236.7 um |
 | ldo_pass | 128 fingers of 5 um at L = 0.15 um in four rows of 32, an n-tap column beside every row, source straps up to a metal3 vin bar and drains on a metal4 plate into a metal4 vout bar, gate fed from both ends of every row, 32.2 x 21.6 um |
-| ldo_divider | 40 equal res_high_po units (w 0.69, l 5.5, 3.12 kOhm) and a dummy at each end, the two legs as ABBA ten times, the 0.34 pF bypass MIM beside them and the taps 21 to 24 drawn and labelled, 70.0 x 16.2 um |
+| ldo_divider | 40 equal res_high_po units (w 0.69, l 5.5, 3.12 kOhm) and a dummy at each end, the two legs as ABBA ten times, the 0.34 pF bypass MIM beside them, and transmission gates from taps 20 to 24 onto fb with their inverters and decode, 70.0 x 60.0 um |
 | ldo_cout | 165 plates of cap_mim_m3_1 (30 x 30 um) in 15 columns and 11 rows, top plates on a metal4 and metal5 mesh into a 12 um vout bar, bottom plates one metal3 sheet into a 12 um vss bar, 508.7 x 359 um |
 | ldo | the four leaves placed with straps, the divider sensing vout at the pin, 674.15 x 359 um, with a LEF written by Magic |
 
-ldo is the macro, with pins vin, vss, vref and vout (table in the datasheet). The 0.6 V reference comes from outside the IP.
+ldo is the macro, with pins vin, vss, vref, vout and sel21 to sel24 (table in the datasheet). The 0.6 V reference comes from outside the IP. Exactly one select high sets VOUT to 1.143, 1.091, 1.043 or 1.000 V (taps 21 to 24); no select, or any other pattern, gives tap 20 and 1.200 V. The selects are VIN-level logic and enter through the IP's own inverters, and a design that does not use them ties them low. The pass device cannot sink, so VOUT falls to a lower tap only through the divider and the load.
 
 ![ldo macro layout](doc/ldo_layout.png)
 

@@ -4,7 +4,7 @@ gatefeed_ldo is a capacitor-less low-dropout regulator on SKY130 that supplies 1
 
 The error amplifier has three stages and no compensation capacitor. A PMOS-input first stage gives the DC gain, and two common-source stages follow it. The feed-forward transconductor ff2 injects into the second stage's output, and ff3, folded through current mirrors, drives the pass-device gate directly. ff3 sets the crossover and the main path takes over below it. The gate is loaded by a resistor and a replica of the pass device, whose drain a cascode gated by the reference holds near the pass device's own VSD. The pass device is a 640 um pfet_01v8 array, and the feedback divider is res_high_po with a MIM bypass. Every figure is untrimmed.
 
-A soft-start holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the reference in 4 to 10 us, so VOUT rises along a ramp at power-up whatever the supply's own slope. A floor and a ceiling on the first stage's output bound how far the main path winds in either direction. Below about 1.1 V of supply the bias can no longer run, and an undervoltage detector re-arms the soft-start. A dropout flag marks a brown-out below the regulation point.
+A soft-start holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the reference in 4 to 10 us, so VOUT rises along a ramp at power-up whatever the supply's own slope. A floor on the first stage's output bounds how far the main path winds down. An integrator clamp stops the first stage from raising its output while the last stage carries less than a share of its light-load current, so the last stage never turns off after a load release. Below about 1.1 V of supply the bias can no longer run, and an undervoltage detector re-arms the soft-start. A dropout flag marks a brown-out below the regulation point.
 
 ## Block diagram and pins
 
@@ -24,18 +24,38 @@ A soft-start holds the amplifier's reference (vrs) at zero until the bias runs, 
     └─────────────────────────────────────────────── fb           VSS
 ```
 
-The IP is one macro, ldo, of 674.15 x 359 um (0.242 mm2), with its LEF (build/layout/ldo.lef, written by Magic). Every pin lies on the macro's edge, and all other metal of every layer from li1 to metal5 is an obstruction.
+The IP is one macro, ldo, of 675.75 x 359 um (0.243 mm2), with its LEF (build/layout/ldo.lef, written by Magic). Every pin lies on the macro's edge, and all other metal of every layer from li1 to metal5 is an obstruction.
 
 | Pin | Direction | LEF layer | Where (um, from the lower left) | Description |
 |---|---|---|---|---|
-| vin | supply | met3 | x 133.2 to 165.5, y 356 to 359 (top edge) | 1.62 to 1.98 V; the pass device's source bar, which also feeds the core |
-| vss | ground | met3 | x 144.6 to 674.2, y 0 to 12 (bottom edge) | the capacitor array's bottom-plate bar and the core's ground |
+| vin | supply | met3 | x 134.8 to 167.1, y 356 to 359 (top edge) | 1.62 to 1.98 V; the pass device's source bar, which also feeds the core |
+| vss | ground | met3 | x 146.2 to 675.8, y 0 to 12 (bottom edge) | the capacitor array's bottom-plate bar and the core's ground |
 | vref | input | met2 | x 19.8 to 20.2, y 0 to 6.2 (bottom edge) | 0.6 V reference from outside the IP; it draws no DC current and loads the reference with about 0.13 pF |
-| vout | output | met4 | x 165.5 to 177.5, y 347 to 359 (top edge) | 1.2 V, 0.1 to 5 mA; the 300 pF capacitor is inside the IP, and the divider senses vout here |
+| vout | output | met4 | x 167.1 to 179.1, y 347 to 359 (top edge) | 1.2 V, 0.1 to 5 mA; the 300 pF capacitor is inside the IP, and the divider senses vout here |
+| sel21 to sel24 | input | met2 | x 0, y 314.8 to 317.6, 0.8 um apart (left edge) | VIN-level tap selects through the IP's own inverters; tie low when unused |
 
 vin and vout each carry 5 mA and should be strapped over the whole bar. By the kit's electromigration figures at 90 C (6.8 mA/um on metal3 and metal4) a 1 um strap would do, and the straps inside the macro are 3 um or more.
 
 ldo_bias, ldo_softstart and ldo_erramp form ldo_core. ldo_core brings out the dropout flag on its port dropout, a VIN-level logic signal that is high once the n1 floor's clamp current has flowed for about 2 us (more than 40% of the stage 1 tail) and low again when it falls under a tenth of the tail. The macro keeps it internal in this release; the retention mode's controller will use it. It does not see every low VOUT: in a hold at 1.25 V and 5 mA at ss_cold VOUT is 9.6% low while the starved stage 1 tail leaves the clamp under the threshold, and the flag stays low. Every block is drawn (see Layout).
+
+### Tap selects
+
+The divider has 40 equal units, and fb is switched by transmission gates to a tap 20 to 24 units above vss. Exactly one select high picks its tap. Any other pattern, none or several, picks tap 20.
+
+| sel24 to sel21 | Tap | VOUT |
+|---|---|---|
+| 0000 | 20 | 1.200 V |
+| 0001 | 21 | 1.143 V |
+| 0010 | 22 | 1.091 V |
+| 0100 | 23 | 1.043 V |
+| 1000 | 24 | 1.000 V |
+| any other | 20 | 1.200 V |
+
+The pass device cannot sink, so VOUT falls to a lower tap only through the divider (8 to 11 uA) and the load. A step of one unit at 200 uA settles within 5 us at every corner. At 0 and 10 uA at 85 C on fast devices it does not, and a step can leave VOUT up to 8% over the level it enters (note on notches at no load and at 10 uA). The retention mode, which uses the lower taps, is not part of this release.
+
+### Light and no load
+
+The rows are taken from 0.1 to 5 mA. Below 0.1 mA the loop's margin falls at 85 C on fast devices (26 degrees at 10 uA, ff_res_high), and at no load the integrator clamp holds the last stage at its share, so VOUT rests up to 1.244 V (ff_res_high, 1.98 V, 85 C, schematic). A step from no load to 5 mA undershoots by up to 207.6 mV at ff_res_high, 1.62 V, 85 C.
 
 ## Operating range
 
@@ -122,7 +142,7 @@ The model and the transistors through the same load step at tt, the model's para
 
 ## Real-number model
 
-model/ldo.sv is a real-number SystemVerilog model of the whole regulator for top-level simulations. It has real ports vin, vref (the reference's open-circuit voltage) and iload (in A) in, and vout out. A top-level user needs only the .sv file and one parameter file. The typical file is model/ldo_params_tt.txt. The model runs in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing`), and model/ldo_example_tb.sv shows its use:
+model/ldo.sv is a real-number SystemVerilog model of the whole regulator for top-level simulations. It has real ports vin, vref (the reference's open-circuit voltage) and iload (in A) in, the four tap selects as sel[24:21], and vout out. A top-level user needs only the .sv file and one parameter file. The typical file is model/ldo_params_tt.txt. The model runs in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing`), and model/ldo_example_tb.sv shows its use:
 
 ```
 iverilog -g2012 -o build/example model/ldo.sv model/ldo_example_tb.sv && vvp -n build/example
@@ -136,17 +156,18 @@ iverilog -g2012 -o build/example model/ldo.sv model/ldo_example_tb.sv && vvp -n 
 
 Inside, the loop as built is integrated at a fixed step:
 
-- Stage 1 is a tanh pair with its tail (slew) limit, in two equal halves each behind its own pole, integrating into n1 against the n1 load curve. The load curve holds the n1 floor.
+- Stage 1 is a tanh pair with its tail (slew) limit, in two equal halves each behind its own pole, integrating into n1 against the n1 load curve. The load curve holds the n1 floor. The integrator clamp is a curve of the current taken from n1 against n2.
 - Stage 2 is a curve of the current into n2 against n1. ff2 is a tanh pair with its tail limit, in two halves behind their poles, into n2 against the n2 load curve (the XMd2 diode).
 - ff3 is a tanh pair with its tail limit, in two halves behind their poles, into gate. Stage 3 is a two-way table of its sink over n2 and gate, clipped at its measured ceiling. The gate is pulled up by the curve of XR3, the cascoded replica and the pair outputs over VSG, and carries the core's, the wire's and the pass device's gate capacitance.
 - The pass current is a two-way table over VSG and VSD, with the drops of the source and drain lines.
 - The output node holds the 300 pF capacitor behind r_cap with c_wire, the divider with its bypass, and the load. r_cap, c_wire and the source and drain lines' r_source and r_drain are the wiring between the blocks; the parameter files written by model/characterise.py set them to zero, because every block is drawn and each leaf's extraction carries its own wiring. A chip's top-level simulation can set its own.
+- The divider's ratio follows the selects: with tap k the lower leg is k/40 of the total, as drawn.
 - The reference pin sits behind REF_OHMS and is kicked by fb through the input pairs.
 - The soft-start holds the reference that the pairs see (vrs) at 0 on a rising supply. Once vin passes release_vin, the model waits for holdoff and then ramps vrs at ramp_rate until it meets the reference pin. Whenever vin falls below undervoltage_vin, vrs returns to 0 and the sequence starts again.
 
 Every parameter comes from block simulations of the extracted ldo_core, ldo_pass, ldo_divider and ldo_cout at one corner, made by model/characterise.py. It holds n1, n2 and gate with sources and sweeps fb, n1, n2 and gate for the curves, reads capacitances and the pairs' poles from AC runs, and sweeps the pass device over VSG and VSD. The operating point of the whole regulator at 0.1 mA gives the model's starting point. The model starts there, with the soft-start over, when the supply is up at its first step. Otherwise it starts discharged with the soft-start armed.
 
-The soft-start entries come from ldo_core alone with fb following vrs and the gate held 0.6 V under vin, as in benches/softstart.sp. The supply first ramps from 0 to vdd in 10 us, as in the power-up bench, and then falls at 1 mV/us.
+The soft-start entries come from ldo_core alone with fb following vrs and the gate held 0.6 V under vin. The supply first ramps from 0 to vdd in 10 us, as in the power-up bench, and then falls at 1 mV/us.
 
 | Entry | tt | Measured as |
 |---|---|---|

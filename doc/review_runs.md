@@ -88,24 +88,26 @@ signoff sim signoff/ldo.toml loadstep --corner C --at vdd=V --at temp=T --out bu
 
 The bench figures are read from spec/values.csv in each folder. The check fails when a model margin differs from the Tian-method margin by more than 3 degrees, when the behavioural undershoot or overshoot differs from the bench's by more than 10%, and when a bench does not run or leaves a figure out. The model takes the wiring capacitance of ldo_core from the extracted netlist that the stability bench simulated. Because the benches run the drawn core, a cell edited without its layout shows up as a disagreement.
 
-The figures below are from `make candidate-check` on 2026-12-23, on the cells and layout of the change that added the soft-start, the n1 ceiling and the dropout flag (the first run on commit 6b0b9eb agreed as closely). The check passed. The n1 window that the model holds n1 in comes from the cell's own DC run: 0.339 to 0.979 V at tt, 0.414 to 0.987 V at ss_cold, 0.279 to 0.949 V at ff_hot, with the ceiling drawn.
+The figures below are from `make candidate-check` on 2026-12-23, on the cells and layout of the change that added the integrator clamp and the divider's tap switches. The check passed. The n1 window that the model holds n1 in comes from the cell's own DC run: 0.339 to 1.227 V at tt, 0.414 to 1.435 V at ss_cold, 0.279 to 1.031 V at ff_hot, with no ceiling drawn. The behavioural step carries the clamp, which takes from n1 the share less the copy of the n2 diode's current.
+
+The first run of this change failed at 0.1 mA at all three corners (model 3.9 to 4.5 degrees over the bench), because the model did not see the wiring that the tap switches and their route put on fb (15 fF to vss, 17 fF to vout and 29 fF to the divider's other nets, at tt). The model now adds the extracted divider's capacitance on fb to the core's, every other net taken as AC ground.
 
 | Corner | Load | Model margin (deg) | Bench margin (deg) | Gap (deg) |
 |---|---|---|---|---|
-| tt | 0.1 mA | 68.9 | 68.7 | +0.2 |
-| tt | 1 mA | 59.4 | 59.4 | -0.0 |
-| tt | 5 mA | 64.5 | 65.3 | -0.8 |
-| ss_cold | 0.1 mA | 73.1 | 72.5 | +0.6 |
-| ss_cold | 1 mA | 57.8 | 56.7 | +1.1 |
-| ss_cold | 5 mA | 51.1 | 52.0 | -0.9 |
-| ff_hot | 0.1 mA | 55.6 | 55.3 | +0.2 |
-| ff_hot | 1 mA | 54.9 | 56.0 | -1.1 |
-| ff_hot | 5 mA | 70.1 | 71.7 | -1.7 |
+| tt | 0.1 mA | 66.6 | 64.6 | +2.0 |
+| tt | 1 mA | 59.1 | 58.0 | +1.1 |
+| tt | 5 mA | 66.5 | 65.2 | +1.3 |
+| ss_cold | 0.1 mA | 70.7 | 69.1 | +1.6 |
+| ss_cold | 1 mA | 58.2 | 56.5 | +1.7 |
+| ss_cold | 5 mA | 53.3 | 52.3 | +1.0 |
+| ff_hot | 0.1 mA | 53.5 | 50.7 | +2.8 |
+| ff_hot | 1 mA | 53.4 | 52.7 | +0.7 |
+| ff_hot | 5 mA | 71.3 | 70.8 | +0.5 |
 
 | Corner | Model undershoot (mV) | Bench undershoot (mV) | Gap | Model overshoot (mV) | Bench overshoot (mV) | Gap |
 |---|---|---|---|---|---|---|
-| tt | 124.3 | 131.2 | -5.2% | 138.9 | 142.3 | -2.4% |
-| ss_cold | 117.1 | 117.9 | -0.7% | 130.3 | 132.9 | -2.0% |
-| ff_hot | 134.4 | 136.5 | -1.5% | 141.8 | 152.7 | -7.1% |
+| tt | 125.3 | 131.3 | -4.6% | 141.7 | 143.2 | -1.0% |
+| ss_cold | 118.6 | 119.3 | -0.6% | 132.3 | 133.3 | -0.8% |
+| ff_hot | 137.1 | 136.2 | +0.6% | 144.6 | 153.3 | -5.6% |
 
-Gaps are taken from the unrounded figures. The largest is the overshoot at ff_hot, 7.1% under the bench, and the model reads every step a little small. The soft-start, the undervoltage detector, the flag and both n1 clamps carry no current in regulation, so the model takes them as off loads on the nodes they touch. The loadstep bench also carries the release dip row, which is pending, so signoff sim ends with 1 there; the check reads its figures and fails only when one is missing. The model still reports plan rules that the drawn cells miss: the lag zero at 0.29 fc (tt) and 0.41 fc (ff_hot) at 0.1 mA, the ff2 tail 11 to 12 mV from saturation at ss_cold and the ff3 pair 20 mV from saturation at ff_hot. These are rules of the plan, not rows, and do not fail the check.
+The largest gap is the margin at ff_hot, 0.1 mA, 2.8 degrees over the bench, against the 3 allowed. The switches' own junctions on fb are not in the model. The soft-start, the undervoltage detector, the flag, the n1 floor and the clamp carry no current in regulation, so the model takes them as off loads on the nodes they touch. The model still reports plan rules that the drawn cells miss, such as the ff3 pair 20 mV from saturation at ff_hot. These are rules of the plan, not rows, and do not fail the check.

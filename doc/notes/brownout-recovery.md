@@ -25,5 +25,6 @@ With the soft-start, the dropout flag and the n1 ceiling in, the slow, low-sheet
 | 4 | soft-start, flag and ceiling | 241.4 | every other corner met |
 | 5 | ff2 tail 20 units | 212.5 | margin and PSRR lost, see the note on the release dip |
 | 6 | XMtf2 as three units of W 2, L 1 for less saturation voltage | 223.3 | none |
+| 7 | integrator clamp on the actuator, with the ramp-current soft-start | 234.5 | 179.5 to 194.8 mV at the other three ss_res_low points, 43.1 to 179.1 mV at every other corner |
 
-The row brownout_peak stays in signoff/pending for this corner.
+The integrator clamp only stops stage 1 from raising n1 while stage 3 is starved. In the dip n1 winds down and stage 3 carries more than its light-load current, so the clamp stays open and the return is as before (schematic, `signoff sim signoff/ldo.toml brownout --schematic -j 2`, also with `--corner ss_res_low`, on the cells with the clamp). The row brownout_peak stays in signoff/pending for this corner, now as out of reach with a record of each of the seven attempts.

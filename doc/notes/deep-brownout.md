@@ -16,4 +16,6 @@ The settling row (2 us) is out of reach while the bias cannot run at 1.0 V. Thre
 | 2 | re-arm on the dead detector only | 377 at ss_cold | not re-armed |
 | 3 | undervoltage re-arm at every corner (kept) | at most 12.5 | 5.5 to 12.9 |
 
-Meeting it needs a bias that runs at 1.0 V, which means lvt units throughout the amplifier. The row stays in signoff/pending with its best figure.
+Meeting it needs a bias that runs at 1.0 V, which means lvt units throughout the amplifier. The row stays in signoff/pending, now as out of reach with the three records of the attempts above.
+
+What the domain needs after such a dip is a new power-up, so the row brownout_deep_restart holds VOUT back within 1.164 to 1.236 V at most 20 us after the supply is back, at every corner with the supply and temperature sweeps. With the ramp current from vref (note on the soft-start ramp spread) VOUT is back in that band 7.6 to 12.0 us after the supply, settles to 12 mV in 7.6 to 12.8 us, and peaks at most 11.6 mV over its level before the dip (schematic, `signoff sim signoff/ldo.toml brownout --schematic -j 2` on the cells of that change).

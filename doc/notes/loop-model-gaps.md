@@ -21,3 +21,7 @@ The model now covers these as follows:
 - Devices that the model does not bias, such as the floor or a ceiling, load their nodes as off devices.
 
 The model now lies within 1.4 degrees of the benches at every point and within 7.8% of the load step (`make candidate-check`, recorded in the runs named by the design review). Sizes are read from the cells at each run, and the cell tables are swept again whenever ldo_erramp or ldo_bias changes.
+
+## Wiring of the tap switches
+
+With the divider's tap switches drawn, `make candidate-check` first failed at 0.1 mA at tt, ss_cold and ff_hot: the model's margin was 3.9 to 4.5 degrees over the stability bench. The model took its wiring from the extracted ldo_core only, and the switches and their route put 61 fF more on fb at tt (15 fF to vss, 17 fF to vout and 29 fF to the divider's other nets). The model now adds the extracted divider's capacitance on fb, and the largest gap is 2.8 degrees (ff_hot, 0.1 mA). The switches' own junctions on fb are still left out.
