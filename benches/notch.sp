@@ -25,15 +25,15 @@ Iload vout 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(sel21) v(sel22) v(sel23) v(sel24)
-tran 10n 42u
+tran 50n 42u
 wrdata notch_0u.txt v(vout) v(sel21) v(sel22) v(sel23) v(sel24)
 destroy all
 alter Iload dc = 10u
-tran 10n 42u
+tran 50n 42u
 wrdata notch_10u.txt v(vout) v(sel21) v(sel22) v(sel23) v(sel24)
 destroy all
 alter Iload dc = 200u
-tran 10n 42u
+tran 50n 42u
 wrdata notch_200u.txt v(vout) v(sel21) v(sel22) v(sel23) v(sel24)
 .endc
 .end

@@ -281,7 +281,7 @@ The plan's design review, findings 19 to 23 and 28 to 32, came from reviews of t
      - Every notch winds the main path: a few mV of n1 turn stage 3 off, and after the last notch ff3 alone holds the gate (finding 23).
      - fatal
      - The integrator clamp on the actuator: XMsn copies XMd2 against a share from the bias unit, and XMca mirrors the shortfall out of n1. The same mechanism set the release dip, now 1.5 to 34.1 mV against up to 102.3 mV (extracted leaves).
-     - release_dip and the notch rows at every corner and sweep; the planted fault ``tests/faults/clamp_sense.patch``.
+     - release_dip and the notch rows at every corner and sweep; the planted fault ``tests/faults/clamp_diode.patch``.
    * - 45
      - With n1 frozen by an error window, stage 3 keeps the old load's current and the loop latches near 1.10 V (finding 28).
      - fatal

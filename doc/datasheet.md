@@ -4,7 +4,7 @@ gatefeed_ldo is a capacitor-less low-dropout regulator on SKY130 that supplies 1
 
 The error amplifier has three stages and no compensation capacitor. A PMOS-input first stage gives the DC gain, and two common-source stages follow it. The feed-forward transconductor ff2 injects into the second stage's output, and ff3, folded through current mirrors, drives the pass-device gate directly. ff3 sets the crossover and the main path takes over below it. The gate is loaded by a resistor and a replica of the pass device, whose drain a cascode gated by the reference holds near the pass device's own VSD. The pass device is a 640 um pfet_01v8 array, and the feedback divider is res_high_po with a MIM bypass. Every figure is untrimmed.
 
-A soft-start holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the reference in 4 to 10 us, so VOUT rises along a ramp at power-up whatever the supply's own slope. A floor on the first stage's output bounds how far the main path winds down. An integrator clamp stops the first stage from raising its output while the last stage carries less than a share of its light-load current, so the last stage never turns off after a load release. Below about 1.1 V of supply the bias can no longer run, and an undervoltage detector re-arms the soft-start. A dropout flag marks a brown-out below the regulation point.
+A soft-start holds the amplifier's reference (vrs) at zero until the bias runs, then ramps it to the reference in 6 to 9.5 us, so VOUT rises along a ramp at power-up whatever the supply's own slope. A floor on the first stage's output bounds how far the main path winds down. An integrator clamp stops the first stage from raising its output while the last stage carries less than a share of its light-load current, so the last stage does not turn off after a load release. Below about 1.1 V of supply the bias can no longer run, and an undervoltage detector re-arms the soft-start. A dropout flag marks a brown-out below the regulation point.
 
 ## Block diagram and pins
 
@@ -83,11 +83,11 @@ The planted faults of the sign-off are caught in the CI run that closes this rel
 
 ## Brown-out and power-up
 
-At power-up VOUT stays near zero until the bias runs, rises once while the amplifier's currents come up (to 0.64 V on a 10 us supply ramp and 0.85 V on a 1 us ramp at tt), falls back, and then follows the soft-start ramp to 1.2 V, with a step of about 0.3 V where the hold on vrs lets go. The highest VOUT is 1.2025 V on a 10 us supply ramp and 1.2388 V on a 1 us ramp (ff_hot, 85 C, 1.98 V), and VOUT is within 3% 4.5 to 13.2 us after the supply passes 1.62 V.
+At power-up VOUT stays near zero until the bias runs, rises once while the amplifier's currents come up, falls back, and then follows the soft-start ramp to 1.2 V. The highest VOUT is 1.2001 V on a 10 us supply ramp (ff_hot, -40 C, 1.98 V) and 1.2445 V on a 1 us ramp (ff_hot, 85 C, 1.98 V), and VOUT is within 3% 8.2 to 13.5 us after the supply passes 1.62 V. The ramp of vrs takes 6.0 to 9.5 us.
 
-A dip of the supply to 1.25 V at 5 mA leaves the loop in dropout with VOUT near 1.18 V (tt). When the supply comes back in 1 us, VOUT peaks 47.6 to 198.0 mV over its value before the dip at every corner but ss_res_low, where it reaches 201.0 to 253.4 mV, and settles within 1.5 us. A dip to 1.0 V takes the supply below what the bias needs (its pfet_01v8 units want 1.15 to 1.26 V of VSG). The undervoltage detector, which trips at 1.04 to 1.2 V, discharges the soft-start, and VOUT comes back along a new ramp with at most 3.7 mV of overshoot, settled 5.6 to 13.3 us after the supply is back.
+A dip of the supply to 1.25 V at 5 mA leaves the loop in dropout with VOUT near 1.18 V (tt). When the supply comes back in 1 us, VOUT peaks 52.1 to 192.3 mV over its value before the dip at every corner but ss_res_low, where it reaches 187.3 to 246.8 mV, and settles within 1.5 us. A dip to 1.0 V takes the supply below what the bias needs (its pfet_01v8 units want 1.15 to 1.26 V of VSG). The undervoltage detector, which trips at 1.04 to 1.2 V, discharges the soft-start, and VOUT comes back along a new ramp with at most 0.5 mV of overshoot. It is back within 1.164 to 1.236 V 8.2 to 13.6 us after the supply is back, and within 12 mV of its final value after 9.2 to 14.3 us.
 
-After a 5 to 0.1 mA release VOUT overshoots and then dips under its final value once, by 10.0 to 102.4 mV (56.8 mV at tt), before settling within the settling row's 2 us. Stage 3 turns off during the overshoot, and until the main path brings it back ff3 alone carries the gate.
+After a 5 to 0.1 mA release VOUT overshoots and then dips under its final value once, by 1.6 to 32.6 mV at every corner at -40 and 85 C, before settling within the settling row's 2 us. Between those temperatures the dip is larger, 65.0 mV at tt, 1.8 V, 27 C, where the integrator clamp does not act and the dip is the main path's own lag (note on the release dip). VOUT over the last 0.5 us of every load-step plateau is 1.1985 to 1.1994 V.
 
 ## Output accuracy
 
@@ -106,7 +106,7 @@ There is no trim. The budget below adds the worst systematic terms of the accura
 | Sum, random terms taken together | 23.70 | 1.975 |
 | Limit | 36.0 | 3.0 |
 
-The sum is 1.98% against the 3% of the specification, and the mismatch dominates it. The worst VOUT error without mismatch is 2.82 mV (0.235%) over the 20 corner and sweep points, and the worst of the 100 mismatch samples is 14.34 mV (1.195%). Load regulation is the largest systematic term (2.95 mV from 0.1 to 5 mA). The process term has grown from 0.12 mV since ss_res_low became a corner, and the n1 ceiling's leak at 85 C adds up to about 2 mV at the fast corners (see the note on the ceiling's leak).
+The sum is 1.98% against the 3% of the specification, and the mismatch dominates it. The worst VOUT error without mismatch is 2.82 mV (0.235%) over the 20 corner and sweep points, and the worst of the 100 mismatch samples is 14.34 mV (1.195%). Load regulation is the largest systematic term (2.95 mV from 0.1 to 5 mA). The process term has grown from 0.12 mV since ss_res_low became a corner, and the n1 ceiling's leak at 85 C added up to about 2 mV at the fast corners. The ceiling has since been removed (see the note on the ceiling's leak), and the budget was not run again.
 
 ## Curves
 
@@ -171,24 +171,24 @@ The soft-start entries come from ldo_core alone with fb following vrs and the ga
 
 | Entry | tt | Measured as |
 |---|---|---|
-| release_vin | 1.503 V | VIN when the ramp node (r in ldo_softstart) rises through 50 mV on the 10 us ramp |
-| holdoff | 2.10 us | time from that instant to the start of the vrs ramp, its 10 to 90% line taken back to 0 |
-| ramp_rate | 0.101 V/us | 80% of the final vrs over its 10 to 90% time |
-| undervoltage_vin | 1.093 V | VIN at which vrs falls through half its value on the falling supply |
+| release_vin | 1.687 V | VIN when the ramp node (r in ldo_softstart) rises through 50 mV on the 10 us ramp |
+| holdoff | 2.68 us | time from that instant to the start of the vrs ramp, its 10 to 90% line taken back to 0 |
+| ramp_rate | 0.081 V/us | 80% of the final vrs over its 10 to 90% time |
+| undervoltage_vin | 1.092 V | VIN at which vrs falls through half its value on the falling supply |
 
 release_vin is taken on the 10 us ramp, so it carries the bias's own start-up delay on that ramp (1.27 V on the schematic core at tt). A supply of another slope can release the transistors' ramp at another VIN.
 
-The sign-off runs this characterisation at every corner as the command bench `model`. It writes the parameter file into the run folder, runs the model through the 0.1 to 5 mA step with 100 ns edges, runs the transistors through the same step, and prints both undershoots and their difference. It then powers both up as benches/powerup.sp does (0 to vdd in 10 us, 1.2 kOhm load, 60 us) and prints the highest VOUT and the 10 to 90% rise time of VOUT from 0 to its final value (the mean of the last 0.5 us), each with its difference. The 10% instant is the last rise of VOUT through 10% before it first reaches 90%, so that a bump ahead of the ramp does not count. `make model-params` rewrites the typical file. A file for another corner is ldo_params.txt in the model bench's run folder of that corner (`signoff sim signoff/ldo.toml model --corner ss_cold`).
+The sign-off runs this characterisation at every corner as the command bench `model`. It writes the parameter file into the run folder, runs the model through the 0.1 to 5 mA step with 100 ns edges, runs the transistors through the same step, and prints both undershoots and their difference. The bench `model_powerup`, at tt only, repeats the characterisation and powers both up as benches/powerup.sp does (0 to vdd in 10 us, 1.2 kOhm load, 60 us) and prints the highest VOUT and the 10 to 90% rise time of VOUT from 0 to its final value (the mean of the last 0.5 us), each with its difference. The 10% instant is the last rise of VOUT through 10% before it first reaches 90%, so that a bump ahead of the ramp does not count. `make model-params` rewrites the typical file. A file for another corner is ldo_params.txt in the model bench's run folder of that corner (`signoff sim signoff/ldo.toml model --corner ss_cold`).
 
 The model leaves out reverse conduction of the pass device (VOUT above VIN), the bias and amplifier at supplies far below 1.62 V (they keep their currents at the characterised supply), noise, and the drain-gate charge of the stage 1 pair. At power-up this gives the model a bump of VOUT to 0.22 V at a VIN of 0.83 V, where the transistors stay at 0. The transistors' own bump when the bias starts (0.64 V at a VIN of 1.48 V at tt) is not in the model. At tt both bumps end before the ramp. The model is 4 to 13 mV light on the undershoot at the fast corners (see the note on the model's stage 1 lag).
 
 | Corner | Model undershoot (mV) | Transistor undershoot (mV) | Difference (%) |
 |---|---|---|---|
-| tt | 126.5 | 131.2 | 3.61 |
-| ss_cold | 116.3 | 117.9 | 1.39 |
-| ff_hot | 124.2 | 136.5 | 9.03 |
-| ff_res_high | 167.8 | 180.2 | 6.91 |
-| ss_res_low | 102.3 | 102.6 | 0.22 |
+| tt | 126.4 | 131.3 | 3.73 |
+| ss_cold | 117.8 | 119.3 | 1.27 |
+| ff_hot | 122.7 | 136.2 | 9.93 |
+| ff_res_high | 169.2 | 181.4 | 6.76 |
+| ss_res_low | 102.6 | 102.9 | 0.32 |
 
 | Corner | Model peak (V) | Transistor peak (V) | Model rise (us) | Transistor rise (us) | Rise difference (%) |
 |---|---|---|---|---|---|
@@ -198,7 +198,7 @@ The model leaves out reverse conduction of the pass device (VOUT above VIN), the
 | ff_res_high | 1.2021 | 1.2021 | 4.410 | 7.669 | 42.5 |
 | ss_res_low | 1.1998 | 1.2019 | 5.633 | 5.382 | 4.65 |
 
-Both tables are from the model bench in the sign-off run at commit f7e3b9f, each corner at its own supply and temperature. The specification allows 20% on the undershoot at every corner. The rows model_powerup_peak and model_ramp allow 20% at tt only. At the fast corners the transistors' bump when the bias starts does not fall back under 10% of VOUT before the ramp, so their rise time counts from the bump (see the note on the model's power-up bump).
+The undershoot table is from the model bench in the CI run at commit f80c636, the power-up table from the run at commit f7e3b9f (in the run at f80c636, with the soft-start's ramp current from vref, the tt power-up peaks differ by 0.012% and the rise times by 1.0%), each corner at its own supply and temperature. The specification allows 20% on the undershoot at every corner. The rows model_powerup_peak and model_ramp allow 20% at tt only. At the fast corners the transistors' bump when the bias starts does not fall back under 10% of VOUT before the ramp, so their rise time counts from the bump (see the note on the model's power-up bump).
 
 ## Layout
 
@@ -208,24 +208,24 @@ Every cell is drawn in Magic from the kit's device generators, one Tcl script ea
 
 | Cell | Size (um) | Drawn as | Own row, in its own configuration |
 |---|---|---|---|
-| ldo_core | 145.5 x 236.7 | rows of drawn units; the stage 1 input pair and its load ABBA with dummies, the ff3 pair and its mirrors interdigitated | stage 3 ceiling, soft-start ramp and vrs error |
+| ldo_core | 147.0 x 226.8 | rows of drawn units; the stage 1 input pair and its load ABBA with dummies, the ff3 pair and its mirrors interdigitated, the clamp's sense beside XMd2 | stage 3 ceiling |
 | ldo_pass | 32.2 x 21.6 | 128 fingers (W 5, L 0.15) in four rows of 32, an n-tap column beside every row (no p+ finger more than 3.7 um from a tap), gate fed from both ends of every row | drain current at the dropout point, at least 5 mA |
-| ldo_divider | 70.0 x 16.2 | 40 units of res_high_po (w 0.69, l 5.5) and two dummies, ABBA ten times with a p-tap ring, the bypass MIM beside them, taps 21 to 24 labelled | tap 20 over vout within 0.25% of one half |
+| ldo_divider | 70.0 x 60.0 | 40 units of res_high_po (w 0.69, l 5.5) and two dummies, ABBA ten times with a p-tap ring, the bypass MIM beside them, transmission gates from taps 20 to 24 onto fb with their inverters and decode in one NMOS and one PMOS row | each tap over vout within 0.25% of k/40, selected through its pin, and tap 20 for two invalid patterns |
 | ldo_cout | 508.7 x 359 | 165 plates of 30 x 30 um in 15 x 11, top plates on a metal4 and metal5 mesh, bottom plates one metal3 sheet | series resistance from the vout port at most 0.5 Ohm |
-| ldo | 674.15 x 359 | the four cells with straps and the pins | load step and accuracy, extracted whole |
+| ldo | 675.75 x 359 | the four cells with straps and the pins | load step and accuracy, extracted whole |
 
 The straps are sized by the kit's technology LEF (sky130_fd_sc_hd, nominal), whose DCCURRENTDENSITY figures hold at Tj = 90 C: 2.8 mA/um on metal1 and metal2, 6.8 mA/um on metal3 and metal4, and 0.29 to 0.48 mA a cut for via to via3. The pass array's source and drain straps are 0.1 Ohm each from the farthest finger in its resistance extraction, to which Magic adds about 0.7 Ohm of p+ diffusion contacts on each side. The capacitor array's mesh is 0.09 Ohm from the farthest plate by hand and 0.03 Ohm in its extraction at 10 MHz.
 
 Magic's extraction of the macro with wire resistance held 37,617 resistors, and one load step did not finish in 30 minutes, so the macro is extracted for capacitance only (note on wire resistance on the macro). 
 
-The load step on the macro extracted whole sits beside the same step on the extracted leaves (CI run on a fresh clone of commit e9b552c, every corner with its supply and temperature sweeps):
+The load step on the macro extracted whole sits beside the same step on the extracted leaves (CI run on a fresh clone of commit f80c636, every corner with its supply and temperature sweeps):
 
 | Figure | Extracted leaves | Extracted macro | Limit |
 |---|---|---|---|
-| Undershoot, 0.1 to 5 mA in 100 ns, worst | 177.7 mV | 178.1 mV | 200 mV |
-| Overshoot, 5 to 0.1 mA in 100 ns, worst | 181.3 mV | 181.6 mV | 200 mV |
-| Settling to 12 mV, worst | 1.626 us | 1.627 us | 2 us |
-| VOUT error, 0.1 to 5 mA, worst | 0.2349% | 0.2349% | 3% |
+| Undershoot, 0.1 to 5 mA in 100 ns, worst | 181.4 mV | 181.8 mV | 200 mV |
+| Overshoot, 5 to 0.1 mA in 100 ns, worst | 184.8 mV | 185.4 mV | 200 mV |
+| Settling to 12 mV, worst | 1.048 us | 1.047 us | 2 us |
+| VOUT error, 0.1 to 5 mA, worst | 0.1270% | 0.1270% | 3% |
 
-Every worst case is at ff_res_high (1.62 V, 85 C for the step, 1.98 V, 85 C for the error). The same run gives 13.59 mA through ldo_pass at the dropout point at ss_cold (at least 5 mA), a divider ratio within 3e-11% of one half, 0.030 Ohm of series resistance in ldo_cout, and 280 to 352 pF of output capacitance over the corners (315 pF at tt).
+Every worst case is at ff_res_high (1.62 V, 85 C for the step, -40 C for the settling and the error). The same run gives 13.59 mA through ldo_pass at the dropout point at ss_cold (at least 5 mA), every tap of the divider within 3.2e-5% of k/40 with the switches' leakage at ff and 85 C, and 0.030 Ohm of series resistance in ldo_cout. The output capacitance over the corners (280 to 352 pF, 315 pF at tt) is from the run at commit e9b552c, and the array has not changed.
 
