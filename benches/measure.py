@@ -655,7 +655,9 @@ def main(argv):
         print(f"{name} = {value:.6g}")
     for failure in failures:
         print(f"measure: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    # A figure that could not be taken is left out, so its row reads as not measured, while the
+    # bench's other figures still count. With no figure at all the run fails.
+    return 1 if failures and not figures else 0
 
 
 if __name__ == "__main__":

@@ -844,3 +844,18 @@ def test_notch_fails_on_a_missing_or_garbled_run(tmp_path, fault):
     figures, failures = figures_of("notch", tmp_path)
     assert failures
     assert "undershoot_pct" not in figures and "end_error_pct" not in figures
+
+
+def test_command_keeps_the_figures_it_could_take(tmp_path):
+    # VOUT never returns to its band after the release, so the settling time cannot be taken; the
+    # release dip and the plateau ends still are, and the missing figure is reported.
+    time = np.arange(0, 12.001e-6, 10e-9)
+    vout = np.where(time < 7e-6, 1.2, 1.2 + 0.3 * np.sin(2 * np.pi * 3e6 * (time - 7e-6)))
+    rows = "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(time, vout))
+    (tmp_path / "loadstep.txt").write_text(" time v(vout)\n" + rows)
+    result = subprocess.run([sys.executable, MEASURE, "loadstep"], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "release_dip_mv = " in result.stdout and "plateau_v = " in result.stdout
+    assert "settle_us" not in result.stdout
+    assert "measure: settle_us:" in result.stderr

@@ -43,7 +43,7 @@ ldo is the macro, with pins vin, vss, vref, vout and sel21 to sel24 (table in th
 
 ## Results
 
-Every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly), ff_res_high (ff, 1.62 V, 85 C, high-sheet poly) and ss_res_low (ss, 1.62 V, -40 C, low-sheet poly), with the rows' own supply and temperature sweeps. The two crossings of process and passives are corners of the sign-off. The figures come from the whole CI run (`.ci/run`, every configuration) on a fresh clone of commit f80c636. "Extracted leaves" is the regulator with each of ldo_core, ldo_pass, ldo_divider and ldo_cout simulated as its own extracted layout (capacitance only) and no wiring between them; "extracted macro" is the macro ldo extracted whole (capacitance only). The pass array's and the capacitor array's own rows are extracted with wire resistance. The model's figures come from the real-number model, with parameters from block simulations of the same netlists at the same corner.
+Every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly), ff_res_high (ff, 1.62 V, 85 C, high-sheet poly) and ss_res_low (ss, 1.62 V, -40 C, low-sheet poly), with the rows' own supply and temperature sweeps. The two crossings of process and passives are corners of the sign-off. The figures come from the whole CI run (`.ci/run`, every configuration) on a fresh clone of commit 01435ab. "Extracted leaves" is the regulator with each of ldo_core, ldo_pass, ldo_divider and ldo_cout simulated as its own extracted layout (capacitance only) and no wiring between them; "extracted macro" is the macro ldo extracted whole (capacitance only). The pass array's and the capacitor array's own rows are extracted with wire resistance. The model's figures come from the real-number model, with parameters from block simulations of the same netlists at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,10 +80,10 @@ Every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-shee
 | Model undershoot, 0.1 to 5 mA in 100 ns, with parameters from this corner's block simulations | at most 200 | 169.16 | mV | ff_res_high | 102.61 | 169.16 | met, extracted leaves |
 | Model power-up peak against the transistors, 10 us supply ramp, 1.2 kOhm load | at most 20 | 0.012431 | % | tt | 0.012431 | 0.012431 | met, extracted leaves |
 | Model 10 to 90% rise time of VOUT at power-up against the transistors | at most 20 | 0.99994 | % | tt | 0.99994 | 0.99994 | met, extracted leaves |
-| Lowest VOUT in a notch under the lower of its two levels (the level entered, on the way down) | at most 3 | 3.4795 | % | ss_res_low, -40 C, 1.62 V | 1.1808 | 3.4795 | missed, pending, extracted leaves |
-| Highest VOUT in a notch over the higher of its two levels (the level left, on the way down) | at most 3 | 7.3084 | % | ff_res_high, 85 C, 1.98 V | 0.65701 | 7.3084 | missed, pending, extracted leaves |
-| Highest VOUT while the tap returns from 24 to 20 | at most 1.236 | 1.2436 | V | ff_res_high, 85 C, 1.98 V | 1.2075 | 1.2436 | missed, pending, extracted leaves |
-| VOUT farthest from the level entered over the last 0.5 us of every notch | at most 3 | 8.6366 | % | ff_res_high, 85 C, 1.98 V | 0.030301 | 8.6366 | missed, pending, extracted leaves |
+| Lowest VOUT in a notch under the lower of its two levels (the level entered, on the way down) | at most 3 | 3.4261 | % | ss_res_low, -40 C, 1.62 V | 1.225 | 3.4261 | missed, pending, extracted leaves |
+| Highest VOUT in a notch over the higher of its two levels (the level left, on the way down) | at most 3 | 7.3086 | % | ff_res_high, 85 C, 1.98 V | 0.63396 | 7.3086 | missed, pending, extracted leaves |
+| Highest VOUT while the tap returns from 24 to 20 | at most 1.236 | 1.2437 | V | ff_res_high, 85 C, 1.98 V | 1.2071 | 1.2437 | missed, pending, extracted leaves |
+| VOUT farthest from the level entered over the last 0.5 us of every notch | at most 3 | 8.6368 | % | ff_res_high, 85 C, 1.98 V | 0.036103 | 8.6368 | missed, pending, extracted leaves |
 | Current ldo_core sinks from gate, 0.2 V below vin, with fb 50 mV under vref | at least 120 | 165.22 | uA | ss_cold | 165.22 | 318.63 | met, extracted (ldo_core alone) |
 | Drain current at the dropout point: source at 1.376 V, gate at vss, drain at 1.176 V | at least 5 | 13.587 | mA | ss_cold | 13.587 | 21.066 | met, extracted with wire resistance (ldo_pass alone) |
 | Tap 20 over vout, less one half, with vout at 1.2 V | at least -0.25, at most 0.25 | -3.1067e-05 | % | ff_res_high | -3.1067e-05 | 2.7183e-05 | met, extracted (ldo_divider alone) |
@@ -103,7 +103,7 @@ Every locked row is met on the extracted leaves, and the load step and accuracy 
 
 - The brown-out peak at ss_res_low (200.9 to 246.8 mV, the worst at 85 C and 1.98 V). Every other corner is at most 192 mV. Its seven attempts are in doc/attempts/brownout_peak, and the row is held out of reach.
 - The settling after a dip to 1.0 V (9.2 to 14.3 us). The bias cannot run at 1.0 V, so the undervoltage detector re-arms the soft-start and VOUT comes back along its ramp. That return is a new power-up by design, and the row brownout_deep_restart holds it to 20 us (13.6 us at most). The row is held out of reach with three attempts in doc/attempts/brownout_deep_settling.
-- The four notch rows. A one-unit tap step is met at 200 uA at every corner, but at 0 and 10 uA on fast devices at 85 C VOUT falls too slowly through the notches (up to 8.6% over its level at the end of a notch, ff_res_high, 1.98 V), because the integrator clamp holds the last stage at its share and the pass device cannot sink. At 10 uA at ss_res_low, -40 C, VOUT passes 3.5% under the level it enters (note on notches at no load and at 10 uA).
+- The four notch rows. A one-unit tap step is met at 200 uA at every corner, but at 0 and 10 uA on fast devices at 85 C VOUT falls too slowly through the notches (up to 8.6% over its level at the end of a notch, ff_res_high, 1.98 V), because the integrator clamp holds the last stage at its share and the pass device cannot sink. At 10 uA at ss_res_low, -40 C, VOUT passes 3.4% under the level it enters (note on notches at no load and at 10 uA).
 
 The integrator clamp brought the release dip from up to 102.3 mV to at most 32.6 mV at every corner with the rows' sweeps. The row is taken at -40 and 85 C; between them the clamp does not act, and the dip is 65.0 mV at tt, 1.8 V, 27 C (extracted leaves, note on the release dip). VOUT rests up to 1.244 V at no load and 85 C on fast devices, where the clamp holds the last stage at its share (schematic). The lowest phase margin is 46.7 degrees (ss_res_low, 1 mA, -40 C, 1.98 V) and the mismatch yield 100 of 100 samples.
 
