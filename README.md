@@ -43,7 +43,7 @@ ldo is the macro, with pins vin, vss, vref, vout and sel21 to sel24 (table in th
 
 ## Results
 
-Every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly), ff_res_high (ff, 1.62 V, 85 C, high-sheet poly) and ss_res_low (ss, 1.62 V, -40 C, low-sheet poly), with the rows' own supply and temperature sweeps. The two crossings of process and passives are corners of the sign-off. The figures come from the whole CI run (`.ci/run`, every configuration) on a fresh clone of commit 01435ab. "Extracted leaves" is the regulator with each of ldo_core, ldo_pass, ldo_divider and ldo_cout simulated as its own extracted layout (capacitance only) and no wiring between them; "extracted macro" is the macro ldo extracted whole (capacitance only). The pass array's and the capacitor array's own rows are extracted with wire resistance. The model's figures come from the real-number model, with parameters from block simulations of the same netlists at the same corner.
+Every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-sheet poly), ff_hot (ff, 1.98 V, 85 C, low-sheet poly), ff_res_high (ff, 1.62 V, 85 C, high-sheet poly) and ss_res_low (ss, 1.62 V, -40 C, low-sheet poly), with the rows' own supply and temperature sweeps. The two crossings of process and passives are corners of the sign-off. The figures come from the whole CI run (`.ci/run`, every configuration) on a fresh clone of commit b95cae8. "Extracted leaves" is the regulator with each of ldo_core, ldo_pass, ldo_divider and ldo_cout simulated as its own extracted layout (capacitance only) and no wiring between them; "extracted macro" is the macro ldo extracted whole (capacitance only). The pass array's and the capacitor array's own rows are extracted with wire resistance. The model's figures come from the real-number model, with parameters from block simulations of the same netlists at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Every locked row is met on the extracted leaves, and the load step and accuracy 
 
 The integrator clamp brought the release dip from up to 102.3 mV to at most 32.6 mV at every corner with the rows' sweeps. The row is taken at -40 and 85 C; between them the clamp does not act, and the dip is 65.0 mV at tt, 1.8 V, 27 C (extracted leaves, note on the release dip). VOUT rests up to 1.244 V at no load and 85 C on fast devices, where the clamp holds the last stage at its share (schematic). The lowest phase margin is 46.7 degrees (ss_res_low, 1 mA, -40 C, 1.98 V) and the mismatch yield 100 of 100 samples.
 
-Every configuration of the same run passes DRC in Magic's full rules and the kit's KLayout deck and matches in LVS: ldo_core, ldo_pass, ldo_divider, ldo_cout and the macro ldo (242,590 um2), whose LEF, with the four select pins, passes the lef check. ldo_core, ldo_pass, ldo_divider, ldo_cout and the macro end in SIGNOFF PASS; ldo ends in SIGNOFF OPEN only because of the pending rows above. The planted faults are the dead start-up device (caught by the bias row), the ff2 tail written with 2 units for 12 (model_undershoot), the reference switch of the soft-start tied to vin (powerup_fast_peak), the clamp's diode XMcd gated from n2 instead of x (release_dip), the vrs-side half of the input pair wired to fb in the core's layout (LVS), and the divider's taps 20 and 21 swapped (divider_ratio).
+Every configuration of the same run passes DRC in Magic's full rules and the kit's KLayout deck and matches in LVS: ldo_core, ldo_pass, ldo_divider, ldo_cout and the macro ldo (242,590 um2), whose LEF, with the four select pins, passes the lef check. ldo_core, ldo_pass, ldo_divider, ldo_cout and the macro end in SIGNOFF PASS; ldo ends in SIGNOFF OPEN only because of the pending rows above. The whole CI run took 27 min 33 s. The planted faults are the dead start-up device (caught by the bias row), the ff2 tail written with 2 units for 12 (model_undershoot), the reference switch of the soft-start tied to vin (powerup_fast_peak), the clamp's diode XMcd gated from n2 instead of x (release_dip), the vrs-side half of the input pair wired to fb in the core's layout (LVS), and the divider's taps 20 and 21 swapped (divider_ratio).
 
 ## Use
 

@@ -198,7 +198,7 @@ The model leaves out reverse conduction of the pass device (VOUT above VIN), the
 | ff_res_high | 1.2021 | 1.2021 | 4.410 | 7.669 | 42.5 |
 | ss_res_low | 1.1998 | 1.2019 | 5.633 | 5.382 | 4.65 |
 
-The undershoot table is from the model bench in the CI run at commit 01435ab, the power-up table from the run at commit f7e3b9f (in the run at 01435ab, with the soft-start's ramp current from vref, the tt power-up peaks differ by 0.012% and the rise times by 1.0%), each corner at its own supply and temperature. The specification allows 20% on the undershoot at every corner. The rows model_powerup_peak and model_ramp allow 20% at tt only. At the fast corners the transistors' bump when the bias starts does not fall back under 10% of VOUT before the ramp, so their rise time counts from the bump (see the note on the model's power-up bump).
+The undershoot table is from the model bench in the CI run at commit b95cae8, the power-up table from the run at commit f7e3b9f (in the run at b95cae8, with the soft-start's ramp current from vref, the tt power-up peaks differ by 0.012% and the rise times by 1.0%), each corner at its own supply and temperature. The specification allows 20% on the undershoot at every corner. The rows model_powerup_peak and model_ramp allow 20% at tt only. At the fast corners the transistors' bump when the bias starts does not fall back under 10% of VOUT before the ramp, so their rise time counts from the bump (see the note on the model's power-up bump).
 
 ## Layout
 
@@ -218,7 +218,7 @@ The straps are sized by the kit's technology LEF (sky130_fd_sc_hd, nominal), who
 
 Magic's extraction of the macro with wire resistance held 37,617 resistors, and one load step did not finish in 30 minutes, so the macro is extracted for capacitance only (note on wire resistance on the macro). 
 
-The load step on the macro extracted whole sits beside the same step on the extracted leaves (CI run on a fresh clone of commit 01435ab, every corner with its supply and temperature sweeps):
+The load step on the macro extracted whole sits beside the same step on the extracted leaves (CI run on a fresh clone of commit b95cae8, every corner with its supply and temperature sweeps):
 
 | Figure | Extracted leaves | Extracted macro | Limit |
 |---|---|---|---|

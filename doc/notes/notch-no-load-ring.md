@@ -13,6 +13,6 @@ The first clamp steered four times the shortfall out of n1. At no load and 85 C 
 | 2 | steal one times the shortfall, share from W 1, L 12 (kept) | 3.16% | 7.01% | 1.243 V | 8.29% |
 | 3 | steal one times the shortfall, share from W 1, L 16 | 3.24% | 6.36% | 1.234 V | 7.64% |
 
-Each figure is the worst over every corner and sweep point of `signoff sim signoff/ldo.toml notch --schematic`, on the cells of this change. Without the clamp (ldo_erramp of 3360b38) the undershoot row missed instead, at 4.7%, because the main path wound in each notch. On the extracted leaves the kept clamp gives 3.43%, 7.31%, 1.2437 V and 8.64% (CI run at 01435ab, the bench at a 50 ns time step).
+Each figure is the worst over every corner and sweep point of `signoff sim signoff/ldo.toml notch --schematic`, on the cells of this change. Without the clamp (ldo_erramp of 3360b38) the undershoot row missed instead, at 4.7%, because the main path wound in each notch. On the extracted leaves the kept clamp gives 3.43%, 7.31%, 1.2437 V and 8.64% (CI run at b95cae8, the bench at a 50 ns time step).
 
 The clamp takes a notch at 200 uA, but not at 0 and 10 uA at the fast, hot corners. The four notch rows stay in signoff/pending. The retention mode must hold stage 1 out of each notch from its controller, and it needs a load on vout that outruns the pass device's leakage at tap 24, where the device sees 0.98 V across it.
