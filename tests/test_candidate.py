@@ -144,6 +144,9 @@ def test_garbled_wiring_fails(tmp_path):
     path.write_text(".subckt other a b\nC1 a b 1f\n.ends\n")
     with pytest.raises(candidate.CellError, match="no wiring"):
         candidate.Wiring(str(path), cells)
+    path.write_text(".subckt ldo_divider vout fb vss vin\nC1 fb vss 10f\n.ends\n")
+    with pytest.raises(candidate.CellError, match="no wiring"):
+        candidate.Wiring(str(path), cells)
 
 
 # GATE LOAD AND AMPLIFIER RUNS

@@ -629,6 +629,7 @@ class Wiring:
         # input beside the core's. Its other nets are taken as AC ground, vout among them.
         divider = {"fb": "fb"}
         cell = None
+        core_capacitors = 0
         for words in cell_lines(path):
             if words[0].lower() == ".subckt":
                 cell = words[1].lower() if len(words) > 1 else None
@@ -647,7 +648,8 @@ class Wiring:
             ends = tuple(sorted(name(word.lower()) or "" for word in words[1:3]))
             if ends[0] != ends[1]:
                 self.capacitors[ends] = self.capacitors.get(ends, 0.0) + value
-        if not any(self.capacitors):
+                core_capacitors += cell == "ldo_core"
+        if not core_capacitors:
             raise CellError(f"{path} holds no wiring capacitance of ldo_core")
 
     @staticmethod
