@@ -246,7 +246,7 @@ Checked without a fault: the strap widths and cut counts against the kit's elect
 Integrator clamp and tap switches
 ---------------------------------
 
-The plan's design review, findings 19 to 23 and 28 to 32, came from reviews of the retention plan and of a first cure for the release ring, stage 1 gated by an error window. Rows 40 to 49 give each finding with the run of this project that covers it. Findings 19 to 22 concern the retention mode, which is built next, so their rows name where they are met today and what the mode adds. The clamp was then handed to one reviewer who had only the specification, the plan and the cells (rows 50 on).
+The plan's design review, findings 19 to 23 and 28 to 32, came from reviews of the retention plan and of a first cure for the release ring, stage 1 gated by an error window. Rows 40 to 49 give each finding with the run of this project that covers it. Findings 19 to 22 concern the retention mode, which is built next, so their rows name where they are met today and what the mode adds. The clamp was then handed to one reviewer who had only the specification, the plan and the cells (rows 50 to 59).
 
 .. list-table::
    :header-rows: 1
@@ -357,5 +357,10 @@ The plan's design review, findings 19 to 23 and 28 to 32, came from reviews of t
      - minor
      - Accepted. The kept clamp is off at 0.1 mA and above at every corner (x at most 0.02 V), so the locked rows do not depend on the threshold.
      - mismatch_yield at ss_cold with the clamp in.
+   * - 60
+     - The documents named neither the stability rows' load nor VOUT's capacitance; current sinks or added capacitance leave less margin.
+     - minor
+     - Datasheet and README name the resistive load and the IP's 300 pF alone.
+     - documents only.
 
 The reviewer's figures are schematic runs on copies of the cells taken while the clamp was being sized, most on the first cut with a steered tail (rows 50 to 52, 55); rows 53, 56 to 59 hold for the kept clamp. The runs on the kept clamp named in the last column were made on the cells of this change.

@@ -105,7 +105,7 @@ Every locked row is met on the extracted leaves, and the load step and accuracy 
 - The settling after a dip to 1.0 V (9.2 to 14.3 us). The bias cannot run at 1.0 V, so the undervoltage detector re-arms the soft-start and VOUT comes back along its ramp. That return is a new power-up by design, and the row brownout_deep_restart holds it to 20 us (13.6 us at most). The row is held out of reach with three attempts in doc/attempts/brownout_deep_settling.
 - The four notch rows. A one-unit tap step is met at 200 uA at every corner, but at 0 and 10 uA on fast devices at 85 C VOUT falls too slowly through the notches (up to 8.6% over its level at the end of a notch, ff_res_high, 1.98 V), because the integrator clamp holds the last stage at its share and the pass device cannot sink. At 10 uA at ss_res_low, -40 C, VOUT passes 3.4% under the level it enters (note on notches at no load and at 10 uA).
 
-The integrator clamp brought the release dip from up to 102.3 mV to at most 32.6 mV at every corner with the rows' sweeps. The row is taken at -40 and 85 C; between them the clamp does not act, and the dip is 65.0 mV at tt, 1.8 V, 27 C (extracted leaves, note on the release dip). VOUT rests up to 1.244 V at no load and 85 C on fast devices, where the clamp holds the last stage at its share (schematic). The lowest phase margin is 46.7 degrees (ss_res_low, 1 mA, -40 C, 1.98 V) and the mismatch yield 100 of 100 samples.
+The integrator clamp brought the release dip from up to 102.3 mV to at most 32.6 mV at every corner with the rows' sweeps. The row is taken at -40 and 85 C; between them the clamp does not act, and the dip is 65.0 mV at tt, 1.8 V, 27 C (extracted leaves, note on the release dip). VOUT rests up to 1.244 V at no load and 85 C on fast devices, where the clamp holds the last stage at its share (schematic). The lowest phase margin is 46.7 degrees (ss_res_low, 1 mA, -40 C, 1.98 V) and the mismatch yield 100 of 100 samples, with a resistive load of 1.2 V over the load current; with current-sink loads the margin falls under 45 degrees at ss_res_low, 5 mA, and the yield at ss_cold falls under 97 of 100.
 
 Every configuration of the same run passes DRC in Magic's full rules and the kit's KLayout deck and matches in LVS: ldo_core, ldo_pass, ldo_divider, ldo_cout and the macro ldo (242,590 um2), whose LEF, with the four select pins, passes the lef check. ldo_core, ldo_pass, ldo_divider, ldo_cout and the macro end in SIGNOFF PASS; ldo ends in SIGNOFF OPEN only because of the pending rows above. The whole CI run took 27 min 33 s. The planted faults are the dead start-up device (caught by the bias row), the ff2 tail written with 2 units for 12 (model_undershoot), the reference switch of the soft-start tied to vin (powerup_fast_peak), the clamp's diode XMcd gated from n2 instead of x (release_dip), the vrs-side half of the input pair wired to fb in the core's layout (LVS), and the divider's taps 20 and 21 swapped (divider_ratio).
 

@@ -55,7 +55,7 @@ The pass device cannot sink, so VOUT falls to a lower tap only through the divid
 
 ### Light and no load
 
-The rows are taken from 0.1 to 5 mA. Below 0.1 mA the loop's margin falls at 85 C on fast devices (26 degrees at 10 uA, ff_res_high), and at no load the integrator clamp holds the last stage at its share, so VOUT rests up to 1.244 V (ff_res_high, 1.98 V, 85 C, schematic). A step from no load to 5 mA undershoots by up to 207.6 mV at ff_res_high, 1.62 V, 85 C.
+The rows are taken from 0.1 to 5 mA. Below 0.1 mA the loop's margin falls under 45 degrees at every corner, typical included (26 degrees at 10 uA, ff_res_high), and at no load the integrator clamp holds the last stage at its share, so VOUT rests up to 1.244 V (ff_res_high, 1.98 V, 85 C, schematic). A step from no load to 5 mA undershoots by up to 207.6 mV at ff_res_high, 1.62 V, 85 C.
 
 ## Operating range
 
@@ -66,7 +66,7 @@ The rows are taken from 0.1 to 5 mA. Below 0.1 mA the loop's margin falls at 85 
 | Load current | 0.1 | 5 | mA |
 | Load step edge | 100 | | ns |
 
-VREF is 0.6 V. The benches drive VIN through 0.1 Ohm and VREF through 10 kOhm, and the figures below hold for those sources.
+VREF is 0.6 V. The benches drive VIN through 0.1 Ohm and VREF through 10 kOhm, and the figures below hold for those sources. The loop-margin, PSRR and mismatch rows are taken with a resistor of 1.2 V over the load current, and every row with no capacitance on VOUT beyond the IP's own 300 pF. A current-sink load leaves less margin: at 5 mA at ss_res_low (1.62 V, -40 C) the margin falls under 45 degrees, and with current-sink loads the mismatch row fails at ss_cold. Capacitance in the load domain lowers the margin at light load: at 0.1 mA it falls under 45 degrees with 100 pF more on VOUT on fast devices at 85 C, and with 1 nF more at typical.
 
 ## Electrical characteristics
 
@@ -83,7 +83,7 @@ The planted faults of the sign-off are caught in the CI run that closes this rel
 
 ## Brown-out and power-up
 
-At power-up VOUT stays near zero until the bias runs, rises once while the amplifier's currents come up, falls back, and then follows the soft-start ramp to 1.2 V. The highest VOUT is 1.2001 V on a 10 us supply ramp (ff_hot, -40 C, 1.98 V) and 1.2445 V on a 1 us ramp (ff_hot, 85 C, 1.98 V), and VOUT is within 3% 8.2 to 13.5 us after the supply passes 1.62 V. The ramp of vrs takes 6.0 to 9.5 us.
+At power-up VOUT stays near zero until the bias runs, rises once while the amplifier's currents come up, falls back, and then follows the soft-start ramp to 1.2 V. The highest VOUT is 1.2001 V on a 10 us supply ramp (ff_hot, -40 C, 1.98 V) and 1.2445 V on a 1 us ramp (ff_hot, 85 C, 1.98 V) with a 1.2 kOhm load; a lighter load raises it. VOUT is within 3% 8.2 to 13.5 us after the supply passes 1.62 V. The ramp of vrs takes 6.0 to 9.5 us.
 
 A dip of the supply to 1.25 V at 5 mA leaves the loop in dropout with VOUT near 1.18 V (tt). When the supply comes back in 1 us, VOUT peaks 52.1 to 192.3 mV over its value before the dip at every corner but ss_res_low, where it reaches 187.3 to 246.8 mV, and settles within 1.5 us. A dip to 1.0 V takes the supply below what the bias needs (its pfet_01v8 units want 1.15 to 1.26 V of VSG). The undervoltage detector, which trips at 1.04 to 1.2 V, discharges the soft-start, and VOUT comes back along a new ramp with at most 0.5 mV of overshoot. It is back within 1.164 to 1.236 V 8.2 to 13.6 us after the supply is back, and within 12 mV of its final value after 9.2 to 14.3 us.
 
