@@ -55,7 +55,7 @@ The pass device cannot sink, so VOUT falls to a lower tap only through the divid
 
 ### Light and no load
 
-The rows are taken from 0.1 to 5 mA. Below 0.1 mA the loop's margin falls under 45 degrees at every corner, typical included (26 degrees at 10 uA, ff_res_high), and at no load the integrator clamp holds the last stage at its share, so VOUT rests up to 1.244 V (ff_res_high, 1.98 V, 85 C, schematic). A step from no load to 5 mA undershoots by up to 207.6 mV at ff_res_high, 1.62 V, 85 C.
+The rows are taken from 0.1 to 5 mA. Below 0.1 mA the loop's margin falls under 45 degrees at every corner, typical included (26 degrees at 10 uA, ff_res_high, 85 C, from the stability bench in the note on notches at no load and at 10 uA), and at no load the integrator clamp holds the last stage at its share, so VOUT rests up to 1.244 V (ff_res_high, 1.98 V, 85 C, schematic). A step from no load to 5 mA undershoots by up to 207.6 mV at ff_res_high, 1.62 V, 85 C.
 
 ## Operating range
 
@@ -66,7 +66,7 @@ The rows are taken from 0.1 to 5 mA. Below 0.1 mA the loop's margin falls under 
 | Load current | 0.1 | 5 | mA |
 | Load step edge | 100 | | ns |
 
-VREF is 0.6 V. The benches drive VIN through 0.1 Ohm and VREF through 10 kOhm, and the figures below hold for those sources. The loop-margin, PSRR and mismatch rows are taken with a resistor of 1.2 V over the load current, and every row with no capacitance on VOUT beyond the IP's own 300 pF. A current-sink load leaves less margin: at 5 mA at ss_res_low (1.62 V, -40 C) the margin falls under 45 degrees, and with current-sink loads the mismatch row fails at ss_cold. Capacitance in the load domain lowers the margin at light load: at 0.1 mA it falls under 45 degrees with 100 pF more on VOUT on fast devices at 85 C, and with 1 nF more at typical.
+VREF is 0.6 V. The benches drive VIN through 0.1 Ohm and VREF through 10 kOhm, and the figures below hold for those sources. The loop-margin and PSRR rows, and the loop gains of the mismatch row, are taken with a resistor of 1.2 V over the load current, and every row with no capacitance on VOUT beyond the IP's own 300 pF. A current-sink load leaves less margin: at 5 mA at ss_res_low (1.62 V, -40 C) the margin falls under 45 degrees, and with current-sink loads the mismatch row fails at ss_cold. Capacitance in the load domain lowers the margin at light load: at 0.1 mA it falls under 45 degrees with 100 pF more on VOUT on fast devices at 85 C, and with 1 nF more at typical.
 
 ## Electrical characteristics
 
